@@ -1,0 +1,42 @@
+# anchor-ratio build
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+YOSYS ?= yosys
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(KIT)/spice/sky130_fd_sc_hd.spice
+
+CONTROLLER_BUILD := build/controller
+CONTROLLER_JSON := $(CONTROLLER_BUILD)/controller.json
+
+.PHONY: controller test test-python test-rtl clean
+
+# Controller synthesis and SPICE netlist
+controller: spice/controller.spice
+
+spice/controller.spice: $(CONTROLLER_JSON) python/spice_netlist.py
+	$(PYTHON) python/spice_netlist.py --kit $(KIT_SPICE) $(CONTROLLER_JSON) $@
+
+$(CONTROLLER_JSON): rtl/controller.sv rtl/synth.tcl
+	mkdir -p $(CONTROLLER_BUILD)
+	LIBERTY=$(LIBERTY) NETLIST=$@ $(YOSYS) -q -l $(CONTROLLER_BUILD)/yosys.log -c rtl/synth.tcl
+	@grep -m1 ' cells$$' $(CONTROLLER_BUILD)/cells.txt | awk '{print "controller: " $$1 " cells"}'
+
+# Tests: measurements, budget and controller RTL
+test: test-python test-rtl
+
+test-python:
+	$(PYTHON) -m pytest -v tests
+
+# Controller RTL testbench
+test-rtl:
+	mkdir -p $(CONTROLLER_BUILD)
+	$(IVERILOG) -g2012 -o $(CONTROLLER_BUILD)/controller_tb.vvp tests/rtl/controller_tb.sv rtl/controller.sv
+	$(VVP) -n $(CONTROLLER_BUILD)/controller_tb.vvp
+
+clean:
+	rm -rf build/controller

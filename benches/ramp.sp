@@ -1,0 +1,27 @@
+* Output over the input ramp
+
+.include ../spice/anchor_ratio.spice
+.include board.inc
+.param vdd=1.8 iload=20u
+
+* 20 us at 3.5 V, then down to 0.8 V in 150 us
+Vsupply supply 0 PWL(0 3.5 20u 3.5 170u 0.8)
+Iload vout 0 {iload}
+
+* output preset, power-on reset acting from time zero
+.ic v(vout)=1.8
+.tran 2n 170u 0 1n uic
+
+.control
+save v(vout) v(xdut.tap_rising0) v(xdut.tap_rising1) v(xdut.tap_rising2) v(xdut.tap_rising3)
+run
+rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt v(vout)
+* ratio at the end (ratio_index 0 is 2/3, 4 is 3)
+let last = length(time) - 1
+let ratio_index = (v(xdut.tap_rising0)[last] gt 0.9) + (v(xdut.tap_rising1)[last] gt 0.9) + (v(xdut.tap_rising2)[last] gt 0.9) + (v(xdut.tap_rising3)[last] gt 0.9)
+print ratio_index
+.endc
+.end

@@ -1,0 +1,31 @@
+# Controller synthesis
+
+yosys -import
+
+set liberty $::env(LIBERTY)
+set netlist $::env(NETLIST)
+
+# Read and elaborate
+read_slang rtl/controller.sv --top controller
+hierarchy -check -top controller
+synth -flatten -top controller
+
+# Map flops and logic to single-strength kit cells
+# Delay cells, clock buffers and scan or low-power variants are excluded.
+set avoid {*_0 *_2 *_4 *_6 *_8 *_12 *_16 *dly* *clkbuf* *clkinv* *lpflow* *probe* *sdf* *sedf* *sdlclkp* *dlclkp* *ebufn* *einv*}
+set dont_use {}
+foreach pattern $avoid { lappend dont_use -dont_use $pattern }
+dfflibmap -liberty $liberty {*}$dont_use
+abc -liberty $liberty {*}$dont_use
+opt_clean -purge
+
+# Buffer outputs that share a net
+# S1 and S2 (and S3 and S4) close together, and a SPICE port cannot alias
+# another port, so the second output of each pair gets its own buffer.
+insbuf -buf sky130_fd_sc_hd__buf_1 A X
+
+# Check the cell budget and report
+select -assert-none t:*dly* t:*clkbuf*
+select -assert-max 60 t:sky130_fd_sc_hd__*
+tee -o [file dirname $netlist]/cells.txt stat -liberty $liberty
+write_json $netlist

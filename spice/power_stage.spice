@@ -1,0 +1,76 @@
+* Power stage of anchor-ratio
+
+* Bootstrapped NMOS switch between a and b. While on, its gate sits one
+* bootstrap-capacitor voltage (about vout) above a and its isolated p-well
+* is tied to a, so the overdrive does not depend on the switch's own node
+* voltage. While off, gate and p-well are at ground.
+* Peak node voltages to ground at 3.5 V input and vout 1.91 V (ff_hot):
+* gate and top (g, top) 5.41 V, well (well) 3.5 V, cascode node 1.9 V.
+.subckt power_stage_switch a b on hold vout vmax gnd sub
+* main switch, p-well on well
+Xmain b g a well sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
+
+* bootstrap capacitor, top plate on top
+Xboot top well sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* bottom plate of the bootstrap capacitor, estimated 3% of 0.5 pF
+Cboot_bottom well sub 15f
+
+* isolated p-well and its deep n-well
+Xwell_diode well top sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=34
+Xdeep_diode sub top sky130_fd_pr__model__parasitic__diode_ps2dn area=120 perim=46
+
+* complement of on, from vout
+Xinv_p off on vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xinv_n off on gnd sub sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* recharge while off
+Xcharge top g vout top sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+Xwell_off well off gnd sub sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.21 as=0.21 pd=1.84 ps=1.84  ; weak, to limit shoot-through from a while the gate falls
+
+* lift the gate when on
+Xlift g pgate top top sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+Xwell_on well g a well sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+Xpgate_on pgate on well sub sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5  ; to well, not gnd, so that the lift PMOS never sees more than about 4.5 V
+Xpgate_off pgate g top top sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3  ; as strong as the lift, so that the lift opens before the gate falls far and does not drain the bootstrap capacitor
+
+* gate discharge through a cascode on vmax
+Xcascode g vmax clamp sub sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+Xgate_off clamp off gnd sub sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+
+* held off while hold is asserted
+Xgate_hold clamp hold gnd sub sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+Xwell_hold well hold gnd sub sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
+.ends power_stage_switch
+
+.subckt power_stage vin vout gnd vmax hold sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 gsel_vin gsel_vout sub nwell
+
+* flying capacitors, 50 pF each
+Xc1 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+Xc2 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+
+* estimated bottom-plate and wiring capacitance
+Cb1 b1 sub 0.75p
+Cb2 b2 sub 0.75p
+Ct1 t1 sub 0.1p
+Ct2 t2 sub 0.1p
+
+* switches S1 to S11
+Xs1 vin t1 sw1 hold vout vmax gnd sub power_stage_switch
+Xs2 vin t2 sw2 hold vout vmax gnd sub power_stage_switch
+Xs3 vout b1 sw3 hold vout vmax gnd sub power_stage_switch
+Xs4 vout b2 sw4 hold vout vmax gnd sub power_stage_switch
+Xs5 vout t1 sw5 hold vout vmax gnd sub power_stage_switch
+Xs6 t2 b1 sw6 hold vout vmax gnd sub power_stage_switch
+Xs7 gnd b2 sw7 hold vout vmax gnd sub power_stage_switch
+Xs8 vout t2 sw8 hold vout vmax gnd sub power_stage_switch
+Xs9 gnd b1 sw9 hold vout vmax gnd sub power_stage_switch
+Xs10 vin b1 sw10 hold vout vmax gnd sub power_stage_switch
+Xs11 vin b2 sw11 hold vout vmax gnd sub power_stage_switch
+
+* vmax selector, both wells on vmax through nwell
+Xsel_vin vmax gsel_vin vin nwell sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+Xsel_vout vmax gsel_vout vout nwell sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+
+* vmax decoupling
+Xdecap vmax sub sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+.ends power_stage
