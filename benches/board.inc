@@ -1,7 +1,8 @@
 * Bench board around anchor-ratio
-* Every whole-circuit deck limits the time step to 1 ns. With coarser steps
-* ngspice lumps a clock edge of the controller's kit flip-flops into one step,
-* and a shift register then races through.
+* The time step is limited to 10 ns only. With steps of about 1 ns across a
+* clock edge, ngspice can let a shift register of the controller race
+* through, which silicon does not do; a 1 ns limit mends most of it but
+* doubles the run time.
 
 * supercapacitor series resistance
 Rsource supply vin 10

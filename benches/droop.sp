@@ -12,7 +12,7 @@ Vload_shape load_shape 0 PWL(0 1 30u 1 31u 20)
 Rload_shape load_shape 0 1meg
 
 .ic v(vout)=1.8
-.tran 2n 60u 0 1n uic
+.tran 2n 60u 0 10n uic
 
 .control
 save v(vout) v(load_shape) v(xdut.tap_rising0) v(xdut.tap_rising1) v(xdut.tap_rising2) v(xdut.tap_rising3)

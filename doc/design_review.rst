@@ -41,7 +41,10 @@ met stay in ``signoff/pending``.
        4 ns.
      - ``stage`` bench, every ratio at both ends of its range and across
        ratio changes (rows ``stage_node_min`` and ``stage_node_max``);
-       ``make test-rtl`` checks the order.
+       ``make test-rtl`` checks the order. The stage bench found two
+       transitions that the plan did not cover (entering 3/2 from ratio 1,
+       and ratio 2/3 below its range after reset), described in
+       ``doc/failures/ratio-change-excursions.md`` and still open.
    * - DR3
      - A substrate NMOS at 1.8 V to 3.5 V of source bias has too little
        overdrive from a 1.8 V drive.

@@ -4,8 +4,9 @@
 * bootstrap-capacitor voltage (about vout) above a and its isolated p-well
 * is tied to a, so the overdrive does not depend on the switch's own node
 * voltage. While off, gate and p-well are at ground.
-* Peak node voltages to ground at 3.5 V input and vout 1.91 V (ff_hot):
-* gate and top (g, top) 5.41 V, well (well) 3.5 V, cascode node 1.9 V.
+* Peak node voltages to ground with a at 3.5 V: g and top 5.03 V in a
+* single-cell transient at tt with vout 1.8 V, and at most a + vout (5.41 V
+* at ff_hot); well and a 3.5 V; clamp below vmax; pgate about 1 V while on.
 .subckt power_stage_switch a b on hold vout vmax gnd sub
 * main switch, p-well on well
 Xmain b g a well sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
