@@ -4,9 +4,9 @@
 
 .param vdd=1.8
 .param period=500n
-.param vstart=1.75
-.param vstop=1.85
-.param tsweep=100u
+.param vstart=1.765
+.param vstop=1.835
+.param tsweep=70u
 
 * Ramp the rail up, then sweep it by 0.5 mV a clock
 Vrail rail_src 0 PWL(0 0 2u {vstart} 4u {vstart} {4u+tsweep} {vstop})

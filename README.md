@@ -17,7 +17,23 @@ anchor-ratio is a SKY130 switched-capacitor converter that holds a 1.8 V always-
 Every switch is a g5v0d10v5 NMOS in its own isolated p-well with a bootstrapped driver. While a switch is on, its gate sits one bootstrap-capacitor voltage (about vout) above its source and its p-well is tied to its source, so its overdrive is the same at 0 V and at 3.5 V. While it is off, gate and p-well are at ground. The drivers run from vout and take the controller's outputs directly. Level shifters are needed only for the two PMOS legs of the vmax selector.
 
 ## Results
-RESULTS_TABLE
+The whole converter regulates over the input ramp at the typical corner at both loads, with the caveat on the controller's simulation in `doc/failures/controller-clock-edges.md`. The figures below are from schematic netlists with estimated wiring and bottom-plate capacitance, since nothing is drawn yet, and none comes from the model or an extracted layout. Run A is the sign-off run that `.ci/run` made of commit f95dedc on 2026-12-21 (`signoff run signoff/anchor_ratio.toml`). Rows that are not met, and benches that are written but not yet in the sign-off, are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | Typical | Slow, cold | Fast, hot | Run |
+|---|---|---|---|---|---|
+| Output mean over the ramp, lowest (1 uA, 20 uA) | at least 1.69 V | 1.731 V, 1.751 V | not finished | 1.857 V, 1.742 V | A |
+| Output mean over the ramp, highest (1 uA, 20 uA) | at most 1.91 V | 1.905 V, 1.876 V | not finished | 2.076 V, 1.915 V | A |
+| Start-up settling time at 3.5 V, 20 uA | at most 100 us | 139 us | not finished | 47.8 us | A |
+| Start-up peak at 3.5 V, 20 uA | at most 2.0 V | 2.57 V | not finished | 1.88 V | A |
+| Level shifter delay, vout 1.45 V to vmax 3.5 V | at most 20 ns | 3.4 ns | 3.6 ns | 3.1 ns | B |
+| Power-on reset release | 1.50 V to 1.65 V | 1.569 V | 1.568 V | 1.568 V | C |
+| Dead time | at most 50 ns | 23.7 ns | 44.0 ns | 14.3 ns | C |
+| Range detector errors at vout 1.45 V | 0 | 0 | 0 | 0 | C |
+| Trip offset, output-referred, 30 mismatch samples | (stretch) | sigma 10.2 mV | | | C |
+
+Run A is the sign-off run above, stopped after its ramp and start-up runs because the whole matrix did not fit the time (ripple, efficiency, low-input, quiescent and droop runs had not finished). Run B is `signoff sim signoff/anchor_ratio.toml level_shifters --corner C` at each corner on the committed schematics. Runs C are the block runs made while the blocks were designed (`signoff sim` of the por, clock_delay, range_detector and trip benches at each corner), before the controller clock was taken from clock_delay's input buffer, which changes clock_delay's loading. Every figure is from schematics.
+
+The typical ramp run at 20 uA took 2.8 s of ngspice analysis time per clock (949 s for its 340 clocks).
 
 ## Running it
 You need the tools of the machine image on the PATH: ngspice, Yosys (with read_slang), Icarus Verilog and `signoff`, the project's sign-off tool, with the SKY130 kit under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
