@@ -27,11 +27,12 @@ The whole converter regulates over the input ramp at the typical corner at both 
 | Start-up peak at 3.5 V, 20 uA | at most 2.0 V | 2.57 V | not finished | 1.88 V | A |
 | Level shifter delay, vout 1.45 V to vmax 3.5 V | at most 20 ns | 3.4 ns | 3.6 ns | 3.1 ns | B |
 | Power-on reset release | 1.50 V to 1.65 V | 1.569 V | 1.568 V | 1.568 V | C |
-| Dead time | at most 50 ns | 23.7 ns | 44.0 ns | 14.3 ns | C |
+| Dead time | at most 50 ns | 24.0 ns | 44.5 ns | 14.6 ns | D |
+| Ordering step | at least 2.5 ns | 4.52 ns | 6.32 ns | 3.07 ns | D |
 | Range detector errors at vout 1.45 V | 0 | 0 | 0 | 0 | C |
 | Trip offset, output-referred, 30 mismatch samples | (stretch) | sigma 10.2 mV | | | C |
 
-Run A is the sign-off run above, stopped after its ramp and start-up runs because the whole matrix did not fit the time (ripple, efficiency, low-input, quiescent and droop runs had not finished). Run B is `signoff sim signoff/anchor_ratio.toml level_shifters --corner C` at each corner on the committed schematics. Runs C are the block runs made while the blocks were designed (`signoff sim` of the por, clock_delay, range_detector and trip benches at each corner), before the controller clock was taken from clock_delay's input buffer, which changes clock_delay's loading. Every figure is from schematics.
+Run A is the sign-off run above, stopped after its ramp and start-up runs because the whole matrix did not fit the time (ripple, efficiency, low-input, quiescent and droop runs had not finished). Run B is `signoff sim signoff/anchor_ratio.toml level_shifters --corner C` at each corner on the committed schematics. Runs C are the block runs made while the blocks were designed (`signoff sim` of the por, range_detector and trip benches at each corner). Run D is `signoff sim signoff/anchor_ratio.toml clock_delay --corner ss_cold,ff_hot,tt` on commit 0d0b1f8. Every figure is from schematics.
 
 The typical ramp run at 20 uA took 2.8 s of ngspice analysis time per clock (949 s for its 340 clocks).
 
