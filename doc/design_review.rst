@@ -4,8 +4,9 @@ Design review
 The architecture was reviewed before any circuit was designed. Each finding
 below was worked through by hand on the plan, and the plan was changed before
 the first circuit. The last column names the bench or test that covers the
-finding and whether it has been run at every corner yet. Figures that are not
-met stay in ``signoff/pending``.
+finding. Several of those benches are written but not yet part of the
+sign-off run, and ``signoff/pending`` lists them with every figure that is not
+met yet.
 
 .. list-table::
    :header-rows: 1
