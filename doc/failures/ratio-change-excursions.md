@@ -1,7 +1,7 @@
 # Flying nodes below ground across a ratio change
 
 ## What was seen
-The stage bench at the typical corner found b2 at -0.84 V in case 6 (1.356 V input, 3/2 stepping to 2) and at -0.74 V in case 10 (0.8 V input, ratio 3), where the limit is -0.3 V. Both cases start from reset, so the controller walks from 2/3 through every ratio on the way, one step per transfer.
+A stage bench run at the typical corner (`signoff sim signoff/anchor_ratio.toml stage --corner tt --at case=1,6,10`, made on the first controller netlist, which sampled `above` at clk_order and has since been changed, so the figures are not from the committed controller) found b2 at -0.84 V in case 6 (1.356 V input, 3/2 stepping to 2) and at -0.74 V in case 10 (0.8 V input, ratio 3), where the limit is -0.3 V. Both cases start from reset, so the controller walks from 2/3 through every ratio on the way, one step per transfer.
 
 ## Cause
 A phase that is safe in steady state is not safe with the capacitor voltages of the ratio before. Two transitions were worked through by hand.
