@@ -1,8 +1,7 @@
 * Bench board around anchor-ratio
-* The time step is limited to 10 ns only. With steps of about 1 ns across a
-* clock edge, ngspice can let a shift register of the controller race
-* through, which silicon does not do; a 1 ns limit mends most of it but
-* doubles the run time.
+
+* time step limit of the whole-circuit decks
+.param step_limit=10n
 
 * supercapacitor series resistance
 Rsource supply vin 10

@@ -6,13 +6,13 @@
 
 Vsupply supply 0 {vin}
 
-* 1 uA to 20 uA with a 1 us edge at 30 us, mirrored in volts per uA
-Iload vout 0 PWL(0 1u 30u 1u 31u 20u)
-Vload_shape load_shape 0 PWL(0 1 30u 1 31u 20)
+* 1 uA to 20 uA with a 1 us edge at 20 us, mirrored in volts per uA
+Iload vout 0 PWL(0 1u 20u 1u 21u 20u)
+Vload_shape load_shape 0 PWL(0 1 20u 1 21u 20)
 Rload_shape load_shape 0 1meg
 
 .ic v(vout)=1.8
-.tran 2n 60u 0 10n uic
+.tran 2n 42u 0 {step_limit} uic
 
 .control
 save v(vout) v(load_shape) v(xdut.tap_rising0) v(xdut.tap_rising1) v(xdut.tap_rising2) v(xdut.tap_rising3)

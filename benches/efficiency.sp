@@ -12,7 +12,7 @@ Vload_value load_value 0 {iload*1e6}
 Rload_value load_value 0 1meg
 
 .ic v(vout)=1.8
-.tran 2n 60u 0 10n uic
+.tran 2n 40u 0 {step_limit} uic
 
 .control
 save v(vout) v(vin) i(vsupply) v(load_value) v(xdut.sw5) v(xdut.tap_rising0) v(xdut.tap_rising1) v(xdut.tap_rising2) v(xdut.tap_rising3)

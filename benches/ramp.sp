@@ -10,7 +10,7 @@ Iload vout 0 {iload}
 
 * output preset, power-on reset acting from time zero
 .ic v(vout)=1.8
-.tran 2n 170u 0 10n uic
+.tran 2n 170u 0 {step_limit} uic
 
 .control
 save v(vout) v(xdut.tap_rising0) v(xdut.tap_rising1) v(xdut.tap_rising2) v(xdut.tap_rising3)

@@ -16,7 +16,7 @@ def main(root):
     for log in logs:
         times = [float(value) for value in PATTERN.findall(log.read_text(errors="replace"))]
         bench, point = log.parent.parent.name, log.parent.name
-        shown = f"{max(times):10.1f} s" if times else "  no time (the run did not finish)"
+        shown = f"{max(times):10.1f} s" if times else "  no analysis time in run.log (cut off, or the deck prints none)"
         print(f"{bench:16s} {point:40s} {shown}")
     return 0
 

@@ -87,10 +87,14 @@ Xpull5 pull5 pull_gate pull4 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.2
 Xpull6 hold_weak pull_gate pull5 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
 Xrelease hold_weak rst_n gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
-* hold buffer on vin
+* hold buffer on vmax
+* The buffer runs from vmax, not vin, so that hold is driven low by a full gate
+* swing when the input has fallen below the output (0.8 V input in ratio 3).
+* At power-up vmax follows vin through the vin leg's junction until hold
+* closes that leg.
 * The first stage is long to limit its crossbar current while hold_weak moves slowly.
-Xhold_b_p hold_b hold_weak vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
+Xhold_b_p hold_b hold_weak vmax vmax sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
 Xhold_b_n hold_b hold_weak gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.21 as=0.21 pd=1.84 ps=1.84
-Xhold_p hold hold_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+Xhold_p hold hold_b vmax vmax sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 Xhold_n hold hold_b gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 .ends startup
