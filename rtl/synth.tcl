@@ -16,7 +16,19 @@ set avoid {*_0 *_2 *_4 *_6 *_8 *_12 *_16 *dly* *clkbuf* *clkinv* *lpflow* *probe
 set dont_use {}
 foreach pattern $avoid { lappend dont_use -dont_use $pattern }
 dfflibmap -liberty $liberty {*}$dont_use
-abc -liberty $liberty {*}$dont_use
+
+# Map the logic for the fewest cells
+# abc minimises area, and the budget counts cells, so the logic is mapped
+# against a copy of the library in which every cell has unit area.
+set source [open $liberty]
+set text [read $source]
+close $source
+regsub -all {(\marea\s*:\s*)[0-9.]+} $text {\11.0} text
+set unit_liberty [file dirname $netlist]/unit_area.lib
+set copy [open $unit_liberty w]
+puts -nonewline $copy $text
+close $copy
+abc -liberty $unit_liberty {*}$dont_use
 opt_clean -purge
 
 # Buffer outputs that share a net

@@ -9,10 +9,15 @@ module controller_tb;
     localparam real ORDER  = 35.0;
 
     // Name the switch rules
-    localparam logic [2:0] NONE = 3'd0, A_E = 3'd1, A_L = 3'd2, B_E = 3'd3, B_L = 3'd4, BOTH = 3'd5;
+    // UNITY closes late in phase A and early in phase B, and stays closed
+    // across the falling clock.
+    localparam logic [2:0] NONE = 3'd0, A_E = 3'd1, A_L = 3'd2, B_E = 3'd3, B_L = 3'd4, UNITY = 3'd5;
 
     // Name the phases of a cycle
     localparam int STOPPED = 0, GAP = 1, A_EARLY = 2, A_FULL = 3, B_EARLY = 4, B_FULL = 5;
+
+    // Name the ratios by index
+    localparam int TWO_THIRDS = 0, ONE = 1, THREE_HALVES = 2, TWO = 3, THREE = 4;
 
     logic        clk = 1'b0;
     logic        clk_dead = 1'b0;
@@ -37,15 +42,7 @@ module controller_tb;
 
     int passed = 0;
     int failed = 0;
-
-    // Keep the reference model state
-    bit model_run = 0;
-    bit model_valid = 0;
-    bit model_transfer = 0;
-    bit model_stopping = 0;
-    int model_count = 0;
-    int model_ratio = 0;
-    int steps = 0;
+    string misses[$];
 
     task automatic check(input bit ok, input string what);
         if (ok) passed++;
@@ -55,30 +52,61 @@ module controller_tb;
         end
     endtask
 
+    // Keep the reference model state
+    // The frame position counts half clocks from the first rising edge of
+    // the ring (0) to the falling edge that ends its fourth ring (31).
+    int model_position = 0;
+    bit model_active = 0;
+    bit model_transfer = 0;
+    bit model_stopping = 0;
+    bit model_opening = 0;
+    int model_next = 0;
+    int model_ratio = 0;
+    int model_after_unity = -1;
+    int steps = 0;
+    int reversed_phases = 0;
+    int unity_phases = 0;
+
+    function automatic bit model_ladder(input int position);
+        return position < 6;
+    endfunction
+
+    function automatic bit model_strobe(input int position);
+        return position == 5;
+    endfunction
+
+    function automatic bit model_reverse();
+        return model_ratio == THREE_HALVES && model_after_unity == 1;
+    endfunction
+
     // Look up a switch rule, one ratio per field from 2/3 (bits 2:0) to 3
-    function automatic logic [2:0] rule(input int ratio, input int index);
+    function automatic logic [2:0] rule(input int ratio, input int index, input bit reverse);
         logic [14:0] row;
         case (index)
-            1:  row = {A_E,  A_E,  A_E,  A_E,  A_E};
-            2:  row = {A_E,  A_E,  NONE, A_E,  A_E};
-            3:  row = {NONE, NONE, NONE, NONE, A_E};
-            4:  row = {NONE, NONE, NONE, NONE, A_E};
-            5:  row = {B_L,  B_L,  B_L,  B_E,  B_L};
-            6:  row = {B_L,  NONE, A_E,  NONE, B_L};
-            7:  row = {A_E,  A_E,  A_L,  BOTH, B_E};
-            8:  row = {NONE, B_L,  B_L,  B_E,  NONE};
-            9:  row = {A_E,  A_E,  NONE, BOTH, NONE};
-            10: row = {NONE, B_E,  B_E,  NONE, NONE};
-            11: row = {B_E,  B_E,  B_E,  NONE, NONE};
+            1:  row = {A_E,  A_E,  A_E,  A_E,   A_E};
+            2:  row = {A_E,  A_E,  NONE, A_E,   A_E};
+            3:  row = {NONE, NONE, NONE, NONE,  A_E};
+            4:  row = {NONE, NONE, NONE, NONE,  A_E};
+            5:  row = {B_L,  B_L,  B_L,  B_E,   B_L};
+            6:  row = {B_L,  NONE, A_E,  NONE,  B_L};
+            7:  row = {A_E,  A_E,  A_L,  UNITY, B_E};
+            8:  row = {NONE, B_L,  B_L,  B_E,   NONE};
+            9:  row = {A_E,  A_E,  NONE, UNITY, NONE};
+            10: row = {NONE, B_E,  B_E,  NONE,  NONE};
+            11: row = {B_E,  B_E,  B_E,  NONE,  NONE};
             default: row = '0;
         endcase
+        if (reverse && ratio == THREE_HALVES) begin
+            if (index == 1 || index == 6) return A_L;
+            if (index == 7) return A_E;
+        end
         return row[3 * ratio +: 3];
     endfunction
 
     // Close a switch of both phases outside the dead times
     function automatic bit closed(input logic [2:0] how, input int phase);
         case (how)
-            BOTH:    return phase != STOPPED && phase != GAP;
+            UNITY:   return phase == A_FULL || phase == B_EARLY || phase == B_FULL;
             A_E:     return phase == A_EARLY || phase == A_FULL;
             A_L:     return phase == A_FULL;
             B_E:     return phase == B_EARLY || phase == B_FULL;
@@ -87,21 +115,22 @@ module controller_tb;
         endcase
     endfunction
 
-    function automatic logic [11:1] expected_switches(input int ratio, input int phase);
+    function automatic logic [11:1] expected_switches(input int ratio, input int phase,
+                                                      input bit reverse);
         logic [11:1] value;
         for (int index = 1; index <= 11; index++)
-            value[index] = closed(rule(ratio, index), phase);
+            value[index] = closed(rule(ratio, index, reverse), phase);
         return value;
     endfunction
 
     function automatic int ratio_of(input logic [3:0] code_in);
         case (code_in)
-            4'b1111: return 0;
-            4'b0111: return 1;
-            4'b0011: return 2;
-            4'b0001: return 3;
-            4'b0000: return 4;
-            default: return 0;
+            4'b1111: return TWO_THIRDS;
+            4'b0111: return ONE;
+            4'b0011: return THREE_HALVES;
+            4'b0001: return TWO;
+            4'b0000: return THREE;
+            default: return TWO_THIRDS;
         endcase
     endfunction
 
@@ -113,36 +142,65 @@ module controller_tb;
         return tap_rising[3] + tap_rising[2] + tap_rising[1] + tap_rising[0];
     endfunction
 
-    // Clear the reference model
+    // Clear the reference model at reset
+    // The ratio and the ratio 1 flag keep their values, as the registers do.
     task automatic model_reset();
-        model_run = 0;
-        model_valid = 0;
+        model_position = 0;
+        model_active = 0;
         model_transfer = 0;
         model_stopping = 0;
-        model_count = 0;
-        model_ratio = 0;
+        model_opening = 0;
+        model_next = 0;
+    endtask
+
+    // Advance the frame position if the edge is the next one of the frame
+    // Out of reset the ring waits at its first rising edge, so a rising edge
+    // that comes first is skipped.
+    task automatic model_advance(input bit rising);
+        bit next_rising;
+        next_rising = ((model_position + 1) % 2) == 0;
+        if (rising == next_rising) model_position = (model_position + 1) % 32;
     endtask
 
     // Advance the reference model at a rising clock
-    task automatic model_edge();
+    task automatic model_rise();
+        bit was_active;
+        was_active = model_active;
+        model_opening = 0;
+        if (!rst_n) begin
+            model_ratio = model_next;
+            return;
+        end
+        if (model_transfer || !model_active) begin
+            if (model_active && model_next != model_ratio) steps++;
+            model_ratio = model_next;
+        end
+        model_advance(1);
+        if (model_position == 16) model_active = 1;
+        model_opening = model_active && (model_transfer || !was_active);
+    endtask
+
+    // Advance the reference model at a falling clock
+    task automatic model_fall();
         int target;
-        target = model_valid ? ratio_of(code) : 0;
-        if (model_transfer) begin
-            if (target > model_ratio) begin model_ratio++; steps++; end
-            else if (target < model_ratio) begin model_ratio--; steps++; end
+        if (!rst_n) return;
+        model_advance(0);
+        if (!model_ladder(model_position)) begin
+            target = ratio_of(code);
+            if (target > model_ratio) model_next = model_ratio + 1;
+            else if (target < model_ratio) model_next = model_ratio - 1;
+            else model_next = model_ratio;
         end
-        if (model_run) begin
-            if (model_count == 2) model_valid = 1;
-            model_count = (model_count + 1) % 16;
-        end
-        model_run = rst_n;
+        model_transfer = model_active && !above;
+        if (model_transfer) model_after_unity = model_ratio == ONE;
     endtask
 
     // Compare the switches and vmax legs with a phase
     task automatic expect_phase(input int phase, input bit in_gap, input string where);
         string detail;
         logic [11:1] want;
-        want = expected_switches(model_ratio, phase);
+        if (model_ratio == THREE_HALVES && model_after_unity < 0 && phase != STOPPED) return;
+        want = expected_switches(model_ratio, phase, model_reverse());
         $sformat(detail, "%s ratio %0d phase %0d switches %b, expected %b", where, model_ratio,
                  phase, sw, want);
         check(sw === want, detail);
@@ -151,8 +209,10 @@ module controller_tb;
         else if (in_gap)
             check(sel_vin === 1'b0 && sel_vout === 1'b0, {where, " vmax legs open in the gap"});
         else
-            check(sel_vin === (model_ratio <= 1) && sel_vout === (model_ratio >= 2),
+            check(sel_vin === (model_ratio <= ONE) && sel_vout === (model_ratio >= THREE_HALVES),
                   {where, " vmax leg for the ratio"});
+        if (phase == A_EARLY && model_reverse()) reversed_phases++;
+        if (phase == A_EARLY && model_ratio == ONE) unity_phases++;
     endtask
 
     // Wait until an offset after the last rising clock
@@ -164,26 +224,27 @@ module controller_tb;
 
     // Check one clock cycle against the model, with above for this cycle
     task automatic cycle(input bit above_next);
-        bit last_transfer;
+        bit opening, transfer;
         string detail;
         @(posedge clk);
         edge_time = $realtime;
-        last_transfer = model_transfer;
-        model_edge();
+        model_rise();
+        opening = model_opening;
 
         at(1);
-        $sformat(detail, "count %0d gate_ladder %b clk_range %b", model_count, gate_ladder,
-                 clk_range);
-        check(gate_ladder === (model_count <= 2) && clk_range === 1'b0, detail);
+        $sformat(detail, "position %0d gate_ladder %b clk_range %b", model_position,
+                 gate_ladder, clk_range);
+        check(gate_ladder === (!rst_n || model_ladder(model_position)) && clk_range === 1'b0,
+              detail);
         $sformat(detail, "ratio %0d taps %b", model_ratio, tap_rising);
         check(tap_rising === taps_of(model_ratio), detail);
-        if (!model_run) expect_phase(STOPPED, 0, "after clk");
-        else expect_phase(last_transfer ? GAP : A_FULL, 1, "after clk");
+        if (!model_active) expect_phase(STOPPED, 0, "after clk");
+        else expect_phase(opening ? GAP : A_FULL, 1, "after clk");
 
         at(DEAD + 2);
-        if (model_run) expect_phase(last_transfer ? A_EARLY : A_FULL, 0, "after clk_dead");
+        if (model_active) expect_phase(opening ? A_EARLY : A_FULL, 0, "after clk_dead");
         at(ORDER + 5);
-        if (model_run) expect_phase(A_FULL, 0, "after clk_order");
+        if (model_active) expect_phase(A_FULL, 0, "after clk_order");
 
         // Present above only around the falling clock
         // Above holds the opposite value everywhere else in the cycle, so a
@@ -192,28 +253,33 @@ module controller_tb;
         at(PERIOD / 2 - 10);
         above = above_next;
         at(PERIOD / 2 - 1);
-        $sformat(detail, "count %0d clk_range %b before clk falls", model_count, clk_range);
+        $sformat(detail, "position %0d clk_range %b before clk falls", model_position, clk_range);
         check(clk_range === 1'b0, detail);
-        model_transfer = model_run && !above;
-        model_stopping = last_transfer && !model_transfer;
+        transfer = model_transfer;
+        model_fall();
+        model_stopping = transfer && !model_transfer;
         at(PERIOD / 2 + 0.5);
         above = !above_next;
         model_stopping = 0;
 
-        // Expect the strobe for the rest of count 2, after any ratio step
         at(PERIOD / 2 + 1);
-        $sformat(detail, "count %0d gate_ladder %b clk_range %b after clk falls", model_count,
-                 gate_ladder, clk_range);
-        check(gate_ladder === (model_count <= 2) && clk_range === (model_count == 2), detail);
-        if (model_run) expect_phase(model_transfer ? GAP : A_FULL, 0, "after clk falls");
+        $sformat(detail, "position %0d gate_ladder %b clk_range %b after clk falls",
+                 model_position, gate_ladder, clk_range);
+        check(gate_ladder === (!rst_n || model_ladder(model_position))
+              && clk_range === (rst_n && model_strobe(model_position)), detail);
+        if (!model_active) expect_phase(STOPPED, 0, "after clk falls");
+        else expect_phase(model_transfer ? GAP : A_FULL, 0, "after clk falls");
         at(PERIOD / 2 + DEAD + 2);
-        if (model_run) expect_phase(model_transfer ? B_EARLY : A_FULL, 0, "after clk_dead falls");
+        if (!model_active) expect_phase(STOPPED, 0, "after clk_dead falls");
+        else expect_phase(model_transfer ? B_EARLY : A_FULL, 0, "after clk_dead falls");
         at(PERIOD / 2 + ORDER + 5);
-        if (model_run) expect_phase(model_transfer ? B_FULL : A_FULL, 0, "after clk_order falls");
+        if (!model_active) expect_phase(STOPPED, 0, "after clk_order falls");
+        else expect_phase(model_transfer ? B_FULL : A_FULL, 0, "after clk_order falls");
         at(PERIOD - 1);
-        $sformat(detail, "count %0d gate_ladder %b clk_range %b before clk rises", model_count,
-                 gate_ladder, clk_range);
-        check(gate_ladder === (model_count <= 2) && clk_range === (model_count == 2), detail);
+        $sformat(detail, "position %0d gate_ladder %b clk_range %b before clk rises",
+                 model_position, gate_ladder, clk_range);
+        check(gate_ladder === (!rst_n || model_ladder(model_position))
+              && clk_range === (rst_n && model_strobe(model_position)), detail);
     endtask
 
     task automatic cycles(input int count, input bit above_next);
@@ -236,7 +302,7 @@ module controller_tb;
     function automatic bit phase_b_open();
         logic [2:0] how;
         for (int index = 1; index <= 11; index++) begin
-            how = rule(ratio_from_taps(), index);
+            how = rule(ratio_from_taps(), index, 0);
             if (sw[index] && (how == B_E || how == B_L)) return 0;
         end
         return 1;
@@ -252,7 +318,7 @@ module controller_tb;
             a_closed = 0;
             b_closed = 0;
             for (int index = 1; index <= 11; index++) begin
-                how = rule(ratio_from_taps(), index);
+                how = rule(ratio_from_taps(), index, 0);
                 if (sw[index] && (how == A_E || how == A_L)) a_closed = 1;
                 if (sw[index] && (how == B_E || how == B_L)) b_closed = 1;
             end
@@ -266,20 +332,20 @@ module controller_tb;
         if (sel_vin && sel_vout) check(0, "both vmax legs closed");
     end
 
-    // Flag a switch that changes twice in one time step
+    // Flag a switch that changes twice in one time step, or closes in reset
     // Where transfers stop, the phase A gates reopen for one clock-to-output
     // delay at the falling clock, which is allowed only with phase B open.
-    // Reset is left out, because the ratio clears one register ahead of skip
-    // and the phase B switches of ratio 2/3 can pulse then.
     int reopened = 0;
     for (genvar index = 1; index <= 11; index++) begin : pulse
         realtime changed_at = -1.0;
         always @(sw[index]) begin
-            if (rst_n === 1'b1 && $realtime == changed_at) begin
+            if (sw[index] === 1'b1 && rst_n !== 1'b1)
+                check(0, $sformatf("S%0d closes in reset", index));
+            if ($realtime == changed_at) begin
                 logic [2:0] how;
-                how = rule(ratio_from_taps(), index);
+                how = rule(ratio_from_taps(), index, 0);
                 if (model_stopping && clk === 1'b0 && clk_dead === 1'b1 && sw[index] === 1'b1
-                    && (how == A_E || how == A_L || how == BOTH)) begin
+                    && (how == A_E || how == A_L || how == UNITY)) begin
                     reopened++;
                     check(phase_b_open(), $sformatf("phase B open while S%0d reopens", index));
                 end
@@ -289,22 +355,42 @@ module controller_tb;
         end
     end
 
-    // Record the strobe timing after reset
-    int strobe_clock = -1;
-    int clocks_since_reset = 0;
-    always @(posedge clk) if (rst_n) clocks_since_reset++;
-    always @(posedge clk_range) if (strobe_clock < 0) begin
-        strobe_clock = clocks_since_reset;
-        check(gate_ladder === 1'b1, "ladder on at the first strobe");
+    // Record the strobes
+    realtime released_at = 0.0;
+    realtime first_strobe_at = -1.0;
+    realtime last_strobe_at = -1.0;
+    int strobes = 0;
+
+    always @(negedge rst_n) begin
+        first_strobe_at = -1.0;
+        last_strobe_at = -1.0;
     end
 
-    // Tie every strobe edge to a clock edge
+    always @(posedge rst_n) released_at = $realtime;
+
+    // Check each strobe against the clock, the ladder and the last strobe
     // clk_dead still lags at the strobe edge, which places the edge within
     // one dead time after the clock edge rather than anywhere in the phase.
     always @(posedge clk_range) begin
         #0.1;
-        check(clk === 1'b0 && clk_dead === 1'b1 && gate_ladder === 1'b1,
-              "strobe rises at the falling clock with the ladder on");
+        if (rst_n) begin
+            check(clk === 1'b0 && clk_dead === 1'b1 && gate_ladder === 1'b1,
+                  "strobe rises at the falling clock with the ladder on");
+            if (first_strobe_at < 0) begin
+                first_strobe_at = $realtime;
+                check($realtime - released_at >= 2 * PERIOD
+                      && $realtime - released_at < 3 * PERIOD,
+                      $sformatf("first strobe %0.1f ns after reset", $realtime - released_at));
+                check(tap_rising === 4'b0000, "falling taps at the first strobe");
+            end
+            else begin
+                strobes++;
+                check($realtime - last_strobe_at > 16 * PERIOD - 1
+                      && $realtime - last_strobe_at < 16 * PERIOD + 1,
+                      $sformatf("strobe %0.1f ns after the last", $realtime - last_strobe_at));
+            end
+            last_strobe_at = $realtime;
+        end
     end
 
     always @(negedge clk_range) begin
@@ -319,8 +405,43 @@ module controller_tb;
     end
 
     task automatic report(input string step);
-        $display("%-44s %0d passed, %0d failed so far (ratio %0d, %0d steps)", step, passed,
+        $display("%-48s %0d passed, %0d failed so far (ratio %0d, %0d steps)", step, passed,
                  failed, ratio_from_taps(), steps);
+    endtask
+
+    // Hold reset for a few clocks and release it a quarter clock after a
+    // rising edge, so that the ring starts at the falling edge
+    task automatic reset_and_release(input int clocks);
+        rst_n = 1'b0;
+        model_reset();
+        cycles(clocks, 0);
+        @(posedge clk);
+        edge_time = $realtime;
+        model_rise();
+        at(PERIOD / 4);
+        rst_n = 1'b1;
+        at(PERIOD / 2 - 1);
+        model_fall();
+    endtask
+
+    // Run from reset to the first switching and check the load
+    task automatic load(input logic [3:0] stale, input logic [3:0] wanted, input string what);
+        int start;
+        code = stale;
+        detector_code = wanted;
+        start = steps;
+        b_seen = 0;
+        while (model_position != 15) begin
+            cycle(0);
+            if (model_position < 8)
+                check(tap_rising === 4'b0000, {what, ": falling taps before the first code"});
+        end
+        check(sw === '0 && !b_seen, {what, ": switches open until the ratio is loaded"});
+        check(model_ratio == ratio_of(wanted) && tap_rising === taps_of(ratio_of(wanted)),
+              {what, ": ratio loaded before the switches start"});
+        cycles(3, 0);
+        check(model_active && b_seen, {what, ": transfers start after the load"});
+        check(steps == start, {what, ": first switching in the ratio of the first code"});
     endtask
 
     initial begin
@@ -336,22 +457,25 @@ module controller_tb;
               "ladder on, no strobe and falling taps in reset");
         report("reset state");
 
-        // Expect the first strobe two clocks after reset, with a stale code held off
-        #100 rst_n = 1'b1;
-        detector_code = 4'b1111;
-        cycles(6, 0);
-        check(strobe_clock == 3, $sformatf("first strobe at clock %0d after reset, expected 3",
-                                           strobe_clock));
-        cycles(20, 0);
-        check(model_ratio == 0 && tap_rising == 4'b0000, "ratio 2/3 held by the highest input");
-        report("first strobe and ratio 2/3");
+        // Load ratio 2 from the first code, with a stale code held off
+        reset_and_release(1);
+        load(4'b0000, 4'b0001, "first load");
+        check(first_strobe_at >= 0, "first strobe seen");
+        report("first code loads ratio 2");
 
         // Step up one ratio per transfer to ratio 3
         detector_code = 4'b0000;
-        start = steps;
         settle(60);
-        check(model_ratio == 4 && steps - start == 4, "four single steps up to ratio 3");
-        report("steps up to ratio 3");
+        check(model_ratio == THREE, "one step up to ratio 3");
+        detector_code = 4'b1111;
+        start = steps;
+        settle(80);
+        check(model_ratio == TWO_THIRDS && steps - start == 4, "four single steps down to ratio 2/3");
+        detector_code = 4'b0000;
+        start = steps;
+        settle(80);
+        check(model_ratio == THREE && steps - start == 4, "four single steps up to ratio 3");
+        report("steps between ratios 2/3 and 3");
 
         // Hold off transfers while the output is high
         detector_code = 4'b1111;
@@ -362,56 +486,72 @@ module controller_tb;
 
         // Skip every other pulse on the way down
         start = steps;
-        for (int index = 0; index < 10; index++) begin
+        for (int index = 0; index < 14; index++) begin
             cycle(0);
             cycle(1);
         end
-        check(model_ratio == 0 && steps - start == 4, "four steps down on alternate transfers");
+        check(model_ratio == TWO_THIRDS && steps - start == 4,
+              "four steps down on alternate transfers");
         report("steps down with skipped pulses");
 
         // Walk through the thermometer codes
         detector_code = 4'b0111;
         settle(60);
-        check(model_ratio == 1 && tap_rising == 4'b1000, "code 0111 gives ratio 1");
+        check(model_ratio == ONE && tap_rising == 4'b1000, "code 0111 gives ratio 1");
         detector_code = 4'b0001;
         settle(60);
-        check(model_ratio == 3 && tap_rising == 4'b1110, "code 0001 gives ratio 2");
+        check(model_ratio == TWO && tap_rising == 4'b1110, "code 0001 gives ratio 2");
         detector_code = 4'b0011;
         settle(60);
-        check(model_ratio == 2 && tap_rising == 4'b1100, "code 0011 gives ratio 3/2");
+        check(model_ratio == THREE_HALVES && tap_rising == 4'b1100, "code 0011 gives ratio 3/2");
         report("thermometer codes and taps");
 
         // Read other codes as the highest input
         detector_code = 4'b0101;
         settle(60);
-        check(model_ratio == 0, "code 0101 gives ratio 2/3");
+        check(model_ratio == TWO_THIRDS, "code 0101 gives ratio 2/3");
         detector_code = 4'b0000;
         settle(60);
         detector_code = 4'b1000;
         settle(60);
-        check(model_ratio == 0, "code 1000 gives ratio 2/3");
+        check(model_ratio == TWO_THIRDS, "code 1000 gives ratio 2/3");
         detector_code = 4'b0000;
         settle(60);
         detector_code = 4'b0010;
         settle(60);
-        check(model_ratio == 0, "code 0010 gives ratio 2/3");
+        check(model_ratio == TWO_THIRDS, "code 0010 gives ratio 2/3");
         report("other codes read as the highest input");
 
-        // Step the ratio at the clock that starts the strobe count
+        // Close S7 first after ratio 1, and S1 and S2 first in ratio 1
         detector_code = 4'b0111;
-        start = steps;
-        do cycle(1); while (!(code === 4'b0111 && model_count == 0));
-        cycle(0);
-        cycles(4, 1);
-        check(model_ratio == 1 && steps - start == 1 && tap_rising == 4'b1000,
-              "one step to ratio 1 just ahead of the strobe");
-        report("step just ahead of the strobe");
+        settle(60);
+        detector_code = 4'b0011;
+        start = reversed_phases;
+        settle(60);
+        check(model_ratio == THREE_HALVES && reversed_phases - start == 1,
+              "one phase A with S7 first after stepping from ratio 1 to 3/2");
+        start = unity_phases;
+        detector_code = 4'b0111;
+        settle(60);
+        check(model_ratio == ONE && unity_phases > start, "phase A of ratio 1 after ratio 3/2");
+        report("phase A order after ratio changes");
 
-        // Reset in the middle of a transfer
+        // Step the ratio at the first transfer after the strobe
         detector_code = 4'b0011;
         settle(60);
+        detector_code = 4'b0111;
+        start = steps;
+        do cycle(1); while (!(code === 4'b0111 && model_position == 7));
+        cycle(0);
+        cycles(4, 1);
+        check(model_ratio == ONE && steps - start == 1 && tap_rising == 4'b1000,
+              "one step to ratio 1 at the first transfer after the strobe");
+        report("step just after the strobe");
 
-        // Keep transferring through the next falling clock
+        // Reset in the middle of a transfer in ratio 1
+        // The model skips the clock that the transfer is taken from, and
+        // reset clears its position.
+        settle(60);
         above = 1'b0;
         @(negedge clk);
         #(DEAD + 10);
@@ -419,18 +559,43 @@ module controller_tb;
         rst_n = 1'b0;
         #1;
         check(sw === '0 && sel_vin === 1'b1 && sel_vout === 1'b0 &&
-              gate_ladder === 1'b1 && clk_range === 1'b0 && tap_rising === 4'b0000,
+              gate_ladder === 1'b1 && clk_range === 1'b0,
               "reset during a transfer opens every switch at once");
         model_reset();
-        cycles(2, 0);
-        #100 rst_n = 1'b1;
-        strobe_clock = -1;
-        clocks_since_reset = 0;
-        cycles(8, 0);
-        check(strobe_clock == 3, "first strobe again at clock 3 after reset");
-        report("reset during a transfer");
+        cycle(0);
+        check(tap_rising === 4'b0000, "falling taps from the first rising clock in reset");
+        start = reversed_phases;
+        reset_and_release(2);
+        load(4'b1111, 4'b0011, "load after ratio 1");
+        check(reversed_phases - start == 1, "S7 first when the load follows ratio 1");
+        report("reset during a transfer, load into 3/2");
+
+        // Reset in phase A while transfers are held off
+        detector_code = 4'b0000;
+        settle(60);
+        cycles(3, 1);
+        @(posedge clk);
+        #(DEAD + 50);
+        rst_n = 1'b0;
+        #1;
+        check(sw === '0 && sel_vin === 1'b1 && sel_vout === 1'b0,
+              "reset in phase A opens every switch at once");
+        model_reset();
+        reset_and_release(2);
+        load(4'b0000, 4'b0111, "load after ratio 3");
+        report("reset in phase A, load into 1");
+
+        // Load each ratio from reset
+        for (int ratio = TWO_THIRDS; ratio <= THREE; ratio++) begin
+            reset_and_release(2);
+            load(4'b1010, ~taps_of(ratio), $sformatf("load ratio %0d", ratio));
+        end
+        report("first code loads every ratio");
 
         $display("phase A reopened %0d times where transfers stopped", reopened);
+        $display("%0d phases with S7 first, %0d strobes sixteen clocks apart", reversed_phases,
+                 strobes);
+        foreach (misses[index]) $display("known miss: %s", misses[index]);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "controller testbench failed");
         $finish;
