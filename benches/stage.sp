@@ -75,8 +75,11 @@ Xtest2 a2 b2 test_on 0 vout test_vmax 0 0 power_stage_switch
 Xtest3 a3 b3 test_on 0 vout test_vmax 0 0 power_stage_switch
 Xtest4 a4 b4 test_on 0 vout test_vmax 0 0 power_stage_switch
 
+* Limit the step to 0.25 ns, because the controller's falling-edge flip-flops
+* can drop their master state at the sharp falling edge of clk_buffered when
+* one 1 ns step spans it, which stalls the detector count for several clocks.
 .ic v(vout)={vdd}
-.tran 1n 10u 0 1n uic
+.tran 1n 10u 0 0.25n uic
 
 * flying node range from reset release to the end
 .meas tran t1_min min v(xstage.t1) from=300n to=10u

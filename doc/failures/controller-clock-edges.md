@@ -8,7 +8,24 @@ Two effects add up.
 - The bench clock has 5 ns edges, well outside the input slew that the kit's flip-flops are characterised for. The controller now takes `clk_buffered`, the sharpened clock at the input buffer of clock_delay, so its flip-flops see edges of well under a nanosecond.
 - ngspice's default charge tolerance (`chgtol`, 1e-14 C) is larger than the charge on the internal nodes of a kit flip-flop, so its error control does not shorten the time step at a clock edge. With steps of about 1 ns across an edge, the new output of one stage of the Johnson counter reached the next stage inside the same step, and a register-to-register path raced through. Silicon has no such race, because clock-to-output delay exceeds hold time.
 
-## Fix, and what remains
-The controller takes the sharpened clock. A 1 ns limit on the time step kept the counter in sequence in a 28 us run of the whole converter at the typical corner, except for one skipped state, where the same run without the limit went wrong in several places. It also doubled the run time, and a first sign-off run with it had not finished its six ramp runs after 30 minutes, which the 2-hour CI budget cannot carry. Tighter options were tried on the same 28 us: `chgtol=1e-16` stopped on a time step too small at the start, and `trtol=1`, `chgtol=1e-15` and a bench clock written point by point every 0.1 ns were each stopped unfinished after more than three times as long as the plain run.
+## Mitigation in the decks
+A 1 ns limit on the time step kept the counter in sequence in a 28 us run of the whole converter at the typical corner, except for one skipped state, where the same run without the limit went wrong in several places. It also doubled the run time, and a first sign-off run with it had not finished its six ramp runs after 30 minutes, which the 2-hour CI budget cannot carry. Tighter options were tried on the same 28 us: `chgtol=1e-16` stopped on a time step too small at the start, and `trtol=1`, `chgtol=1e-15` and a bench clock written point by point every 0.1 ns were each stopped unfinished after more than three times as long as the plain run. The whole-circuit decks therefore run with a 10 ns limit.
 
-The whole-circuit decks therefore run with a 10 ns limit, and their figures carry this race. The stage bench, which is short, keeps the 1 ns limit. The race stays open in `signoff/pending` until it is closed in the controller itself, with each register-to-register path launched and captured on opposite clock edges, so that no time step can merge the two.
+## Fix
+The controller no longer has a register-to-register path within one clock edge. Every register takes its data from registers clocked half a clock or more away, itself included, so a time step across one edge cannot carry new data into a register that the same edge clocks.
+
+| Registers | Clocked at | Data from |
+|---|---|---|
+| `ring[0]`, `ring[2]` | rising clk | `ring[3]`, `ring[1]` (falling clk) |
+| `ring[1]`, `ring[3]` | falling clk | `ring[0]`, `ring[2]` (rising clk) |
+| `slow[0]`, `slow[1]`, `slow[2]` | rise of `ring[0]`, rise of `ring[1]`, fall of `ring[2]` | `slow[1]`, `slow[2]`, inverse of `slow[0]` |
+| `active` | first rise of `slow[0]` | constant |
+| `skip` | falling clk | `above`, decided at the rising clk |
+| `next_ratio` | falling clk, not while the ladder is on | `ratio`, `code` (the strobe a clock earlier) |
+| `ratio` | `b_idle` rising, at the rising clk that ends a transfer | `next_ratio` |
+| `after_unity` | `b_early` rising, a dead time after the falling clk | `ratio` |
+
+The detector count is a four-stage Johnson ring on alternating edges (four clocks) and a three-stage ring clocked once a ring (sixteen clocks). It has no toggle flop. `make test-rtl` checks the sequence, and the netlist has 60 cells.
+
+## What remains
+The stage bench (`signoff sim signoff/anchor_ratio.toml stage --corner tt --at case=6`) showed a second effect of the same kind on the new netlist. With a 1 ns step the falling-edge flip-flops sometimes lost their master state at the falling edge of `clk_buffered`, which is under a nanosecond, although their data had been stable for half a clock. The ring stalled for up to five clocks at a time, and no switch had closed by the end of the 10 us run. With a 0.25 ns limit the count ran exactly as designed, and the stage bench now uses that limit. The whole-circuit decks have not been run on this netlist. Their 10 ns limit must be checked against this effect before the item in `signoff/pending` is closed.
