@@ -26,7 +26,9 @@ Cout vout out_esr 4.7n
 Resr out_esr 0 20m
 
 * clock and controls, with real edges
-Vclk clk_source 0 PULSE(0 {vdd} 0 5n 5n 245n 500n)
+* Each edge is written point by point, because every point is a time-step
+* breakpoint (see board.inc).
+Vclk clk_source 0 PWL(0n {0*vdd} 0.5n {0.1*vdd} 1n {0.2*vdd} 1.5n {0.3*vdd} 2n {0.4*vdd} 2.5n {0.5*vdd} 3n {0.6*vdd} 3.5n {0.7*vdd} 4n {0.8*vdd} 4.5n {0.9*vdd} 5n {1*vdd} 250n {1*vdd} 250.5n {0.9*vdd} 251n {0.8*vdd} 251.5n {0.7*vdd} 252n {0.6*vdd} 252.5n {0.5*vdd} 253n {0.4*vdd} 253.5n {0.3*vdd} 254n {0.2*vdd} 254.5n {0.1*vdd} 255n {0*vdd} 500n 0) r=0
 Rclk clk_source clk 50
 Vreset reset_source 0 PWL(0 0 300n 0 305n {vdd})
 Rreset reset_source rst_n 1k
@@ -75,29 +77,31 @@ Xtest2 a2 b2 test_on 0 vout test_vmax 0 0 power_stage_switch
 Xtest3 a3 b3 test_on 0 vout test_vmax 0 0 power_stage_switch
 Xtest4 a4 b4 test_on 0 vout test_vmax 0 0 power_stage_switch
 
-* Limit the step to 0.25 ns, because the controller's falling-edge flip-flops
-* can drop their master state at the sharp falling edge of clk_buffered when
-* one 1 ns step spans it, which stalls the detector count for several clocks.
 .ic v(vout)={vdd}
-.tran 1n 10u 0 0.25n uic
+.save v(xstage.t1) v(xstage.b1) v(xstage.t2) v(xstage.b2) i(vwell) i(vsub)
++ i(vb0) i(vb1) i(vb2) i(vb3) i(vb4) i(vdrive) v(tap_rising0) v(tap_rising1) v(tap_rising2) v(tap_rising3)
+.tran 1n 13u 0 10n uic
 
 * flying node range from reset release to the end
-.meas tran t1_min min v(xstage.t1) from=300n to=10u
-.meas tran t1_max max v(xstage.t1) from=300n to=10u
-.meas tran b1_min min v(xstage.b1) from=300n to=10u
-.meas tran b1_max max v(xstage.b1) from=300n to=10u
-.meas tran t2_min min v(xstage.t2) from=300n to=10u
-.meas tran t2_max max v(xstage.t2) from=300n to=10u
-.meas tran b2_min min v(xstage.b2) from=300n to=10u
-.meas tran b2_max max v(xstage.b2) from=300n to=10u
+.meas tran t1_min min v(xstage.t1) from=300n to=13u
+.meas tran t1_max max v(xstage.t1) from=300n to=13u
+.meas tran b1_min min v(xstage.b1) from=300n to=13u
+.meas tran b1_max max v(xstage.b1) from=300n to=13u
+.meas tran t2_min min v(xstage.t2) from=300n to=13u
+.meas tran t2_max max v(xstage.t2) from=300n to=13u
+.meas tran b2_min min v(xstage.b2) from=300n to=13u
+.meas tran b2_max max v(xstage.b2) from=300n to=13u
 .meas tran node_min_v param='min(min(t1_min, b1_min), min(t2_min, b2_min))'
 .meas tran node_max_v param='max(max(t1_max, b1_max), max(t2_max, b2_max))'
 
 * well and substrate current over whole clocks in both ratios
+* The second ratio is taken at the strobe near 9.6 us. Its window starts more
+* than a clock after that, because the bottom plates' estimated substrate
+* capacitance carries a displacement current until their levels settle.
 .meas tran well_first avg i(vwell) from=5u to=7u
-.meas tran well_second avg i(vwell) from=8u to=10u
+.meas tran well_second avg i(vwell) from=11u to=13u
 .meas tran sub_first avg i(vsub) from=5u to=7u
-.meas tran sub_second avg i(vsub) from=8u to=10u
+.meas tran sub_second avg i(vsub) from=11u to=13u
 .meas tran well_na param='1e9*max(abs(well_first), abs(well_second))'
 .meas tran substrate_na param='1e9*max(abs(sub_first), abs(sub_second))'
 
@@ -112,9 +116,9 @@ Xtest4 a4 b4 test_on 0 vout test_vmax 0 0 power_stage_switch
 .meas tran gate_charge_pc param='1e12*drive_charge'
 
 * ratio at the end
-.meas tran tap0 find v(tap_rising0) at=9.9u
-.meas tran tap1 find v(tap_rising1) at=9.9u
-.meas tran tap2 find v(tap_rising2) at=9.9u
-.meas tran tap3 find v(tap_rising3) at=9.9u
+.meas tran tap0 find v(tap_rising0) at=12.9u
+.meas tran tap1 find v(tap_rising1) at=12.9u
+.meas tran tap2 find v(tap_rising2) at=12.9u
+.meas tran tap3 find v(tap_rising3) at=12.9u
 .meas tran ratio_index param='(tap0 > vdd/2) + (tap1 > vdd/2) + (tap2 > vdd/2) + (tap3 > vdd/2)'
 .end

@@ -22,10 +22,11 @@ met yet.
        resolve, and a sample taken with the ladder off reads as the lowest
        input, so ratio 3 would be applied at 3.5 V input.
      - Serious
-     - The controller starts in ratio 2/3, turns the ladder on at once and
-       takes a code only from a strobe two clocks later. A code that is not a
-       thermometer code reads as the highest input, and the ratio moves one
-       step per transfer. The power-on reset releases at 1.50 V to 1.65 V, and
+     - The controller holds every switch open after reset, turns the ladder
+       on at once and takes a code only from a strobe 2.5 clocks later. The
+       first transfer runs in the ratio of that code. A code that is not a
+       thermometer code reads as the highest input, and after the first code
+       the ratio moves one step per transfer. The power-on reset releases at 1.50 V to 1.65 V, and
        the comparators and shifters work from 1.45 V. The strobe rises at the
        falling clock edge, so the taps never move while a comparator samples.
      - ``range_detector`` bench at vout = 1.45 V (row ``range_errors``);
@@ -44,8 +45,10 @@ met yet.
        ratio changes (rows ``stage_node_min`` and ``stage_node_max``);
        ``make test-rtl`` checks the order. The stage bench found two
        transitions that the plan did not cover (entering 3/2 from ratio 1,
-       and ratio 2/3 below its range after reset), described in
-       ``doc/failures/ratio-change-excursions.md`` and still open.
+       and ratio 2/3 below its range after reset), and a hand analysis of
+       every ratio change found a third (3/2 to 1). All three are fixed in
+       the controller, as described in
+       ``doc/failures/ratio-change-excursions.md``.
    * - DR3
      - A substrate NMOS at 1.8 V to 3.5 V of source bias has too little
        overdrive from a 1.8 V drive.
@@ -77,7 +80,7 @@ met yet.
    * - DR6
      - The simulation cost was about twice the planned figure.
      - Serious
-     - One RC stage makes both delays, and the controller has 56 kit cells.
+     - One RC stage makes both delays, and the controller has 60 kit cells.
      - CPU time of every bench run, printed by CI.
    * - DR7
      - A vmax leg with its well on vin forward-biases in ratios 2 and 3.
@@ -118,8 +121,8 @@ met yet.
    * - DR13
      - Fixed-input benches sat inside hysteresis bands.
      - Minor
-     - Out of reset the ratio steps down from 2/3 on the falling taps, and
-       every whole-circuit bench prints the ratio it ended in
+     - Out of reset the first code is read on the falling taps, and every
+       whole-circuit bench prints the ratio it ended in
        (``ratio_index``: 0 is 2/3, 4 is 3).
      - Printed ratio of each bench.
    * - DR14
@@ -140,3 +143,58 @@ met yet.
        0.52 V below vin. No power switch has its well on vmax, so only the vin
        leg's junction and the start switch see it.
      - ``stage`` bench case 5 (2.21 V, ratio 3/2), row ``stage_well_current``.
+
+Second review
+-------------
+
+A second reading of the plan against the specification gave three more
+cases. Each was checked on the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - SR1
+     - S5 and S8 (t1 and t2 to vout) at ss, -40 C, 0.8 V input in ratio 3
+       must conduct at 1.8 V, where a substrate NMOS has a threshold near
+       1.5 V, and a deep n-well NMOS with its body on one terminal cannot
+       block in both directions.
+     - Serious
+     - Already handled by the switch cell. Every switch sits in its own
+       isolated p-well, which is tied to the switch's source terminal while
+       it is on and to ground while it is off, so the well blocks both ways
+       and the on-state threshold has no body effect. The gate is
+       bootstrapped by about vout above that terminal.
+     - ``stage`` bench at every corner: ``ron_max_ohm`` of one switch at
+       0 V to 3.5 V, node range of cases 9 and 10 (ratio 3).
+   * - SR2
+     - With the input at 0.8 V and the output at 1.8 V (ff, 65 C), a start
+       switch and reset powered from vin cannot keep the start switch off,
+       and its well on vin is forward-biased.
+     - Serious
+     - The start switch's well and its gate pull-up are on vmax, the higher
+       rail once the ratio selects vout, and the power-on reset runs from
+       vout. The hold buffer ran from vin, which left hold driven low by a
+       0.8 V gate swing; it now runs from vmax as well. A project row runs
+       the low-input bench at the fast corner and 65 C.
+     - Rows ``vout_low_input`` (ss, -40 C) and ``vout_low_input_fast``
+       (ff, 65 C).
+   * - SR3
+     - Out of reset at 0.8 V input, the plan starts in ratio 2/3 with vmax on
+       vin. Transfers in 2/3 would drain the output, and phase A would leave
+       C2 at vin - vout, so that closing S7 first pushes t2 below -0.3 V.
+     - Serious
+     - The controller holds every switch open after reset until the first
+       valid code and then takes the ratio of that code, so no ratio below
+       the input's range ever transfers. vmax stays on vin until then, which
+       the drivers do not need, because no switch moves. The vout leg is
+       turned on by a pull-down driven from vout, so vmax reaches vout at
+       the first code even from a 0.8 V input.
+     - ``low_input`` bench (output preset to 1.75 V, power-on reset acting
+       at time zero); ``make test-rtl`` (switches open until the first
+       code, direct load).

@@ -27,5 +27,15 @@ The controller no longer has a register-to-register path within one clock edge. 
 
 The detector count is a four-stage Johnson ring on alternating edges (four clocks) and a three-stage ring clocked once a ring (sixteen clocks). It has no toggle flop. `make test-rtl` checks the sequence, and the netlist has 60 cells.
 
-## What remains
-The stage bench (`signoff sim signoff/anchor_ratio.toml stage --corner tt --at case=6`) showed a second effect of the same kind on the new netlist. With a 1 ns step the falling-edge flip-flops sometimes lost their master state at the falling edge of `clk_buffered`, which is under a nanosecond, although their data had been stable for half a clock. The ring stalled for up to five clocks at a time, and no switch had closed by the end of the 10 us run. With a 0.25 ns limit the count ran exactly as designed, and the stage bench now uses that limit. The whole-circuit decks have not been run on this netlist. Their 10 ns limit must be checked against this effect before the item in `signoff/pending` is closed.
+## Single flip-flops at a sharp edge
+The stage bench (`signoff sim signoff/anchor_ratio.toml stage --corner tt --at case=6`) showed a second effect on the new netlist. With a 1 ns step limit the falling-edge flip-flops sometimes lost their master state at the falling edge of `clk_buffered`, although their data had been stable for half a clock, and the ring stalled for up to five clocks. This happens inside one flip-flop, so no arrangement of registers avoids it. A 0.25 ns limit throughout cured it but took 12.5 minutes of CPU for the 10 us case.
+
+Every bench clock is therefore written point by point through its 5 ns edges (`benches/board.inc`, `benches/stage.sp`). Each point is a time-step breakpoint, after which ngspice restarts with a step of a tenth of the distance to the next point, so every flip-flop of the controller and the regulation latch switch inside steps of well under a nanosecond while the rest of the clock keeps the 10 ns limit. Runs of the same netlist at the typical corner with this clock:
+
+| Run | Result |
+|---|---|
+| controller and clock_delay alone, 20 us, old netlist (56 cells) | range strobes at 2.0, 10.0 and 18.0 us, every 16 clocks; with the plain 5 ns PULSE clock and a 10 ns limit they came at 2.0, 5.5 and 11.5 us |
+| `stage --at case=6`, 13 us | detector count in sequence, ratio 3/2 loaded and stepped to 2, nodes -0.074 V to 2.79 V |
+| `efficiency`, first 14 us, with the code, taps and strobe saved | first code read 2.5 clocks after reset release, ratio 3/2 loaded directly, output regulated from 8 us; with the plain clock the ladder went off after one clock and the switches started before the first strobe |
+
+The clock points double the time steps of the controller-alone run (7175 against 3534 for 20 us).
