@@ -184,7 +184,9 @@ def measure_low_input(wave, options):
     grid = np.linspace(start, stop, 2001)
     slope, _ = np.polyfit(grid, np.interp(grid, wave.time, vout), 1)
     slope_mv_per_us = slope * 1e-3
-    if abs(slope_mv_per_us) > SETTLED_SLOPE_MV_PER_US:
+    # Refuse only a falling output. A rising one is being pulled back up, and
+    # its mean then understates the level it settles at.
+    if slope_mv_per_us < -SETTLED_SLOPE_MV_PER_US:
         raise MeasureError(f"not settled: slope {slope_mv_per_us:.4f} mV/us over the last {options.last * 1e6:.4g} us")
     return {"vout_mean": mean(wave.time, vout, start, stop), "vout_slope_mv_per_us": slope_mv_per_us}
 

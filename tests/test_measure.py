@@ -93,6 +93,12 @@ def test_low_input_settled_mean_and_slope():
     assert figures["vout_slope_mv_per_us"] == pytest.approx(0.1, abs=0.005)
 
 
+def test_low_input_rising_reports_mean():
+    figures = measured("low_input", "low_input_rising.txt")
+    assert figures["vout_mean"] == pytest.approx(1.74 + 0.4e-3 * 110, abs=0.0005)
+    assert figures["vout_slope_mv_per_us"] == pytest.approx(0.4, abs=0.005)
+
+
 # ramp window means in both orders
 
 

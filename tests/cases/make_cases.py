@@ -130,6 +130,10 @@ def make_low_input(folder):
     points.append((120e-6, 1.75 + 100.0 * 120e-6))
     write_case(folder, "low_input_settled.txt", 120e-6, [("v(vout)", points)])
 
+    # still rising at 0.4 mV/us from 1.74 V, as a converter that pulls the output back up
+    rising = [(0.0, 1.74), (120e-6, 1.74 + 400.0 * 120e-6)]
+    write_case(folder, "low_input_rising.txt", 120e-6, [("v(vout)", rising)])
+
 
 def make_ramp(folder):
     # window means of 1.75 V and 1.86 V inside 20 us to 170 us, in both orders, with worse values outside
