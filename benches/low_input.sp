@@ -9,7 +9,7 @@ Iload vout 0 {iload}
 
 * output preset to 1.75 V, power-on reset acting from time zero
 .ic v(vout)=1.75
-.tran 2n 120u 0 {step_limit} uic
+.tran 2n 100u 0 {step_limit} uic
 
 .control
 save v(vout) v(xdut.tap_rising0) v(xdut.tap_rising1) v(xdut.tap_rising2) v(xdut.tap_rising3)

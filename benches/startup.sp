@@ -9,7 +9,7 @@ Iload vout 0 {iload}
 
 * every node from 0 V
 .ic v(vout)=0
-.tran 2n 150u 0 {step_limit} uic
+.tran 2n 120u 0 {step_limit} uic
 
 .control
 save v(vout) v(xdut.tap_rising0) v(xdut.tap_rising1) v(xdut.tap_rising2) v(xdut.tap_rising3)
