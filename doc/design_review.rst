@@ -170,8 +170,11 @@ cases. Each was checked on the circuit as built.
        it is on and to ground while it is off, so the well blocks both ways
        and the on-state threshold has no body effect. The gate is
        bootstrapped by about vout above that terminal.
-     - ``stage`` bench at every corner: ``ron_max_ohm`` of one switch at
-       0 V to 3.5 V, node range of cases 9 and 10 (ratio 3).
+     - A run of five switch cells alone at ss, -40 C with vout and vmax at
+       1.69 V (a scratch deck, not kept) gave 466 ohm with the source at
+       1.69 V and 436 ohm at 0.8 V, with the gate 1.46 V above the source.
+       The ``stage`` bench prints ``ron_max_ohm`` and the node range of
+       cases 9 and 10 (ratio 3), but is not yet in the CI run.
    * - SR2
      - With the input at 0.8 V and the output at 1.8 V (ff, 65 C), a start
        switch and reset powered from vin cannot keep the start switch off,

@@ -1,12 +1,12 @@
 # anchor-ratio
 
-anchor-ratio is a SKY130 switched-capacitor converter that holds a 1.8 V always-on rail between 1.69 V and 1.91 V while its supercapacitor discharges from 3.5 V to 0.8 V. Two 50 pF MIM flying capacitors are reconnected by eleven switches into five ratios (2/3, 1, 3/2, 2 and 3). A clocked comparator compares one third of the output with a 0.6 V reference at every rising edge of the 2 MHz clock, and a transfer happens only when the output is low (pulse skipping). A resistor ladder and four comparators measure the input every sixteen clocks, and the controller steps the ratio one position per transfer, with hysteresis between a falling and a rising threshold.
+anchor-ratio is a SKY130 switched-capacitor converter that holds a 1.8 V always-on rail between 1.69 V and 1.91 V while its supercapacitor discharges from 3.5 V to 0.8 V. Two 50 pF MIM flying capacitors are reconnected by eleven switches into five ratios (2/3, 1, 3/2, 2 and 3). A clocked comparator compares one third of the output with a 0.6 V reference at every rising edge of the 2 MHz clock, and a transfer happens only when the output is low (pulse skipping). A resistor ladder and four comparators measure the input every sixteen clocks. Out of reset the controller keeps every switch open until the first code and then takes that code's ratio directly. After that it steps the ratio one position per transfer, with hysteresis between a falling and a rising threshold.
 
 ```
  vin ──┬──────────────┬───────────────────────────────────────────────┐
        │        range_detector ── code ──┐                            │
     startup ── rst_n, hold ──┐           v                            │
-       │               controller (56 kit cells, from vout) ── sw1..sw11 ──> power_stage ──┬── vout
+       │               controller (60 kit cells, from vout) ── sw1..sw11 ──> power_stage ──┬── vout
        └─ start switch ──────┼──────────^────^─────────── sel_vin, sel_vout                │ (C1, C2, S1..S11,
                              │          │    │                  │                          │  bootstrapped drivers,
        clock_delay ──────────┘ clk_dead, clk_order   above   level_shifters ── vmax leg gates  vmax selector)
@@ -15,6 +15,22 @@ anchor-ratio is a SKY130 switched-capacitor converter that holds a 1.8 V always-
 ```
 
 Every switch is a g5v0d10v5 NMOS in its own isolated p-well with a bootstrapped driver. While a switch is on, its gate sits one bootstrap-capacitor voltage (about vout) above its source and its p-well is tied to its source, so its overdrive is the same at 0 V and at 3.5 V. While it is off, gate and p-well are at ground. The drivers run from vout and take the controller's outputs directly. Level shifters are needed only for the two PMOS legs of the vmax selector.
+
+| Switch | Source terminal | Drain terminal | On in |
+|---|---|---|---|
+| S1 | vin | t1 | A of every ratio |
+| S2 | vin | t2 | A of 2/3, 1, 2, 3 |
+| S3 | vout | b1 | A of 2/3 |
+| S4 | vout | b2 | A of 2/3 |
+| S5 | vout | t1 | B of every ratio |
+| S6 | t2 | b1 | B of 2/3, A of 3/2, B of 3 |
+| S7 | gnd | b2 | B of 2/3, A and B of 1, A of 3/2, 2, 3 |
+| S8 | vout | t2 | B of 1, 3/2, 2 |
+| S9 | gnd | b1 | A and B of 1, A of 2, 3 |
+| S10 | vin | b1 | B of 3/2, 2 |
+| S11 | vin | b2 | B of 3/2, 2, 3 |
+
+Every switch is the same cell (`power_stage_switch` in `spice/power_stage.spice`): an nfet_g5v0d10v5 whose p-well is isolated by a deep n-well. The p-well is the body. It is tied to the source terminal while the switch is on and to ground while it is off, so the body never forward-biases against either terminal, whichever is higher. The deep n-well sits on the bootstrap capacitor's top plate, which is at or above vout.
 
 ## Results
 The whole converter regulates over the input ramp at the typical corner at both loads, with the caveat on the controller's simulation in `doc/failures/controller-clock-edges.md`. The figures below are from schematic netlists with estimated wiring and bottom-plate capacitance, since nothing is drawn yet, and none comes from the model or an extracted layout. Run A is the sign-off run that `.ci/run` made of commit f95dedc on 2026-12-21 (`signoff run signoff/anchor_ratio.toml`). Rows that are not met, and benches that are written but not yet in the sign-off, are listed with their reasons in `signoff/pending`.
