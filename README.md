@@ -33,24 +33,17 @@ Every switch is a g5v0d10v5 NMOS in its own isolated p-well with a bootstrapped 
 Every switch is the same cell (`power_stage_switch` in `spice/power_stage.spice`): an nfet_g5v0d10v5 whose p-well is isolated by a deep n-well. The p-well is the body. It is tied to the source terminal while the switch is on and to ground while it is off, so the body never forward-biases against either terminal, whichever is higher. The deep n-well sits on the bootstrap capacitor's top plate, which is at or above vout.
 
 ## Results
-The whole converter regulates over the input ramp at the typical corner at both loads, with the caveat on the controller's simulation in `doc/failures/controller-clock-edges.md`. The figures below are from schematic netlists with estimated wiring and bottom-plate capacitance, since nothing is drawn yet, and none comes from the model or an extracted layout. Run A is the sign-off run that `.ci/run` made of commit f95dedc on 2026-12-21 (`signoff run signoff/anchor_ratio.toml`). Rows that are not met, and benches that are written but not yet in the sign-off, are listed with their reasons in `signoff/pending`.
+The figures below are from schematic netlists with estimated wiring and bottom-plate capacitance, since nothing is drawn yet, and none comes from the model or an extracted layout. Run E is the run that `.ci/run` made of commit 9a4afa3 on a clean clone on 2026-12-22, which still held the ramp and start-up decks (`signoff run signoff/anchor_ratio.toml`, eight runs at a time on eight cores). Rows that are not met, and benches that are out of the CI run, are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Typical | Slow, cold | Fast, hot | Run |
 |---|---|---|---|---|---|
-| Output mean over the ramp, lowest (1 uA, 20 uA) | at least 1.69 V | 1.731 V, 1.751 V | not finished | 1.857 V, 1.742 V | A |
-| Output mean over the ramp, highest (1 uA, 20 uA) | at most 1.91 V | 1.905 V, 1.876 V | not finished | 2.076 V, 1.915 V | A |
-| Start-up settling time at 3.5 V, 20 uA | at most 100 us | 139 us | not finished | 47.8 us | A |
-| Start-up peak at 3.5 V, 20 uA | at most 2.0 V | 2.57 V | not finished | 1.88 V | A |
-| Level shifter delay, vout 1.45 V to vmax 3.5 V | at most 20 ns | 3.4 ns | 3.6 ns | 3.1 ns | B |
-| Power-on reset release | 1.50 V to 1.65 V | 1.569 V | 1.568 V | 1.568 V | C |
-| Dead time | at most 50 ns | 24.0 ns | 44.5 ns | 14.6 ns | D |
-| Ordering step | at least 2.5 ns | 4.52 ns | 6.32 ns | 3.07 ns | D |
-| Range detector errors at vout 1.45 V | 0 | 0 | 0 | 0 | C |
-| Trip offset, output-referred, 30 mismatch samples | (stretch) | sigma 10.2 mV | | | C |
+| Output mean over the ramp, lowest (1 uA, 20 uA) | at least 1.69 V | 1.853 V, 1.799 V | not finished in 75 min | 1.844 V, not finished | E |
+| Output mean over the ramp, highest (1 uA, 20 uA) | at most 1.91 V | 1.962 V, 1.854 V | not finished in 75 min | 1.927 V, not finished | E |
+| Start-up at 3.5 V, 20 uA | settled by 100 us, peak at most 2.0 V | not finished in 60 min | not finished in 60 min | FF_STARTUP | E |
+RESULT_ROWS
+| Trip offset, output-referred, 30 mismatch samples | (stretch) | sigma TRIP_SIGMA | | | E |
 
-Run A is the sign-off run above, stopped after its ramp and start-up runs because the whole matrix did not fit the time (ripple, efficiency, low-input, quiescent and droop runs had not finished). Run B is `signoff sim signoff/anchor_ratio.toml level_shifters --corner C` at each corner on the committed schematics. Runs C are the block runs made while the blocks were designed (`signoff sim` of the por, range_detector and trip benches at each corner). Run D is `signoff sim signoff/anchor_ratio.toml clock_delay --corner ss_cold,ff_hot,tt` on commit 0d0b1f8. Every figure is from schematics.
-
-The typical ramp run at 20 uA took 2.8 s of ngspice analysis time per clock (949 s for its 340 clocks).
+The typical ramp run at 20 uA took 4290 s of ngspice analysis time for its 340 clocks, 12.6 s a clock, with seven other runs on the machine. The 1 uA ramp misses the upper limit at the typical corner. That run ended in ratio 2/3 at 0.8 V input, and since the ratio moves only at a transfer, the output must have held up with almost no transfers. The steady current through S1's well tie (`doc/failures/well-tie-current.md`) is the suspected source. Where that current ends is not yet found.
 
 ## Running it
 You need the tools of the machine image on the PATH: ngspice, Yosys (with read_slang), Icarus Verilog and `signoff`, the project's sign-off tool, with the SKY130 kit under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
