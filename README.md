@@ -33,17 +33,28 @@ Every switch is a g5v0d10v5 NMOS in its own isolated p-well with a bootstrapped 
 Every switch is the same cell (`power_stage_switch` in `spice/power_stage.spice`): an nfet_g5v0d10v5 whose p-well is isolated by a deep n-well. The p-well is the body. It is tied to the source terminal while the switch is on and to ground while it is off, so the body never forward-biases against either terminal, whichever is higher. The deep n-well sits on the bootstrap capacitor's top plate, which is at or above vout.
 
 ## Results
-The figures below are from schematic netlists with estimated wiring and bottom-plate capacitance, since nothing is drawn yet, and none comes from the model or an extracted layout. Run E is the run that `.ci/run` made of commit 9a4afa3 on a clean clone on 2026-12-22, which still held the ramp and start-up decks (`signoff run signoff/anchor_ratio.toml`, eight runs at a time on eight cores). Rows that are not met, and benches that are out of the CI run, are listed with their reasons in `signoff/pending`.
+The figures below are from schematic netlists with estimated wiring and bottom-plate capacitance, since nothing is drawn yet, and none comes from the model or an extracted layout. Run E is the run that `.ci/run` made of commit 9a4afa3 on a clean clone on 2026-12-22, which still held the ramp and start-up decks (`signoff run signoff/anchor_ratio.toml`, eight runs at a time on eight cores). Run H is the `.ci/run` of commit 8971cb5 on a clean clone, with the sign-off configuration committed here, which runs only the decks that fit CI. Run E was stopped after 100 minutes. Run G is `signoff sim signoff/anchor_ratio.toml low_input --corner ss_cold` (a 120 us deck, last 20 us) and run S `signoff sim signoff/anchor_ratio.toml stage --corner tt --at case=6`, all on the netlists of commit 1809e94, which the later commits change only in benches and measurements. Rows that are not met, and benches that are out of the CI run, are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Typical | Slow, cold | Fast, hot | Run |
 |---|---|---|---|---|---|
 | Output mean over the ramp, lowest (1 uA, 20 uA) | at least 1.69 V | 1.853 V, 1.799 V | not finished in 75 min | 1.844 V, not finished | E |
 | Output mean over the ramp, highest (1 uA, 20 uA) | at most 1.91 V | 1.962 V, 1.854 V | not finished in 75 min | 1.927 V, not finished | E |
-| Start-up at 3.5 V, 20 uA | settled by 100 us, peak at most 2.0 V | not finished in 60 min | not finished in 60 min | FF_STARTUP | E |
-RESULT_ROWS
-| Trip offset, output-referred, 30 mismatch samples | (stretch) | sigma TRIP_SIGMA | | | E |
+| Start-up at 3.5 V, 20 uA | settled by 100 us, peak at most 2.0 V | not finished in 60 min | not finished in 60 min | not finished | E |
+| Ripple at 3.5 V (1 uA, 20 uA) | at most 50 mV | not finished, 46.4 mV | not finished | not finished | E |
+| Efficiency at 1.6 V, 20 uA | at least 50% | 52.8% | 41.9% | 54.9% | H |
+| Output at 0.8 V input, 20 uA | at least 1.69 V | | 1.777 V (ratio 3) | not run | G |
+| Quiescent input current at 3.0 V | at most 5 uA | not run on this controller | | | |
+| Droop, 1 to 20 uA step at 1.2 V | at most 40 mV | 13.4 mV | 4.9 mV | 31.8 mV | H |
+| Level shifter delay, vout 1.45 V to vmax 3.5 V | at most 20 ns | 3.4 ns | 3.6 ns | 3.1 ns | H |
+| Power-on reset release | 1.50 V to 1.65 V | 1.569 V | 1.568 V | 1.569 V | H |
+| Power-on reset input current | at most 100 nA | 17 nA | 12 nA | 23 nA | H |
+| Dead time | at most 50 ns | 24.0 ns | 44.5 ns | 14.6 ns | H |
+| Ordering step | at least 2.5 ns | 4.52 ns | 6.32 ns | 3.07 ns | H |
+| Range detector errors at vout 1.45 V | 0 | 0 | 0 | 0 | H |
+| Stage case 6 (3/2 at 1.356 V, then 2): node range, substrate current | -0.3 V to 5 V, at most 100 nA | -0.074 V to 2.79 V, 74 nA | | | S |
+| Trip offset, output-referred, 30 mismatch samples | (stretch) | sigma 9.97 mV | | | H |
 
-The typical ramp run at 20 uA took 4290 s of ngspice analysis time for its 340 clocks, 12.6 s a clock, with seven other runs on the machine. The 1 uA ramp misses the upper limit at the typical corner. That run ended in ratio 2/3 at 0.8 V input, and since the ratio moves only at a transfer, the output must have held up with almost no transfers. The steady current through S1's well tie (`doc/failures/well-tie-current.md`) is the suspected source. Where that current ends is not yet found.
+The typical ramp run at 20 uA took 4290 s of ngspice analysis time for its 340 clocks, 12.6 s a clock, with seven other runs on the machine. The efficiency and droop runs of run H took 6.1 to 7.8 s a clock, and the whole of run H took 12 minutes. The 1 uA ramp misses the upper limit at the typical corner. That run ended in ratio 2/3 at 0.8 V input, and since the ratio moves only at a transfer, the output must have held up with almost no transfers. The steady current through S1's well tie (`doc/failures/well-tie-current.md`) is the suspected source. Where that current ends is not yet found.
 
 ## Running it
 You need the tools of the machine image on the PATH: ngspice, Yosys (with read_slang), Icarus Verilog and `signoff`, the project's sign-off tool, with the SKY130 kit under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
