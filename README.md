@@ -33,7 +33,7 @@ Every switch is a g5v0d10v5 NMOS in its own isolated p-well with a bootstrapped 
 Every switch is the same cell (`power_stage_switch` in `spice/power_stage.spice`): an nfet_g5v0d10v5 whose p-well is isolated by a deep n-well. The p-well is the body. It is tied to the source terminal while the switch is on and to ground while it is off, so the body never forward-biases against either terminal, whichever is higher. The deep n-well sits on the bootstrap capacitor's top plate, which is at or above vout.
 
 ## Results
-The figures below are from schematic netlists with estimated wiring and bottom-plate capacitance, since nothing is drawn yet, and none comes from the model or an extracted layout. Run E is the run that `.ci/run` made of commit 9a4afa3 on a clean clone on 2026-12-22, which still held the ramp and start-up decks (`signoff run signoff/anchor_ratio.toml`, eight runs at a time on eight cores). Run H is the `.ci/run` of commit 8971cb5 on a clean clone, with the sign-off configuration committed here, which runs only the decks that fit CI. Run E was stopped after 100 minutes. Run G is `signoff sim signoff/anchor_ratio.toml low_input --corner ss_cold` (a 120 us deck, last 20 us) and run S `signoff sim signoff/anchor_ratio.toml stage --corner tt --at case=6`, all on the netlists of commit 1809e94, which the later commits change only in benches and measurements. Rows that are not met, and benches that are out of the CI run, are listed with their reasons in `signoff/pending`.
+The figures below are from schematic netlists with estimated wiring and bottom-plate capacitance, since nothing is drawn yet, and none comes from the model or an extracted layout. Run E is the run that `.ci/run` made of commit 9a4afa3 on a clean clone on 2026-12-22, which still held the ramp and start-up decks (`signoff run signoff/anchor_ratio.toml`, eight runs at a time on eight cores). Run H is the `.ci/run` of commit 8971cb5 on a clean clone, with the sign-off configuration committed here, which runs only the decks that fit CI. Run E was stopped after 100 minutes. Run G is `signoff sim signoff/anchor_ratio.toml low_input --corner ss_cold` (a 120 us deck, last 20 us) and run S `signoff sim signoff/anchor_ratio.toml stage --corner tt --at case=6`, all on the netlists of commit 1809e94, and run L is `signoff sim signoff/anchor_ratio.toml low_input --corner ss_cold,ff_hot` with the low_input deck added back to the configuration of 8971cb5 (100 us deck) on the same netlists, which the later commits change only in benches and measurements. Rows that are not met, and benches that are out of the CI run, are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Typical | Slow, cold | Fast, hot | Run |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures below are from schematic netlists with estimated wiring and bottom-p
 | Start-up at 3.5 V, 20 uA | settled by 100 us, peak at most 2.0 V | not finished in 60 min | not finished in 60 min | not finished | E |
 | Ripple at 3.5 V (1 uA, 20 uA) | at most 50 mV | not finished, 46.4 mV | not finished | not finished | E |
 | Efficiency at 1.6 V, 20 uA | at least 50% | 52.8% | 41.9% | 54.9% | H |
-| Output at 0.8 V input, 20 uA | at least 1.69 V | | 1.777 V (ratio 3) | not run | G |
+| Output at 0.8 V input, 20 uA | at least 1.69 V | | 1.777 V (ratio 3), G | 1.715 V (ratio 3), L | G, L |
 | Quiescent input current at 3.0 V | at most 5 uA | not run on this controller | | | |
 | Droop, 1 to 20 uA step at 1.2 V | at most 40 mV | 13.4 mV | 4.9 mV | 31.8 mV | H |
 | Level shifter delay, vout 1.45 V to vmax 3.5 V | at most 20 ns | 3.4 ns | 3.6 ns | 3.1 ns | H |
