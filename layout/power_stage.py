@@ -1,0 +1,274 @@
+"""Power stage of anchor-ratio, drawn with klayout.db.
+
+Draws spice/power_stage.spice: the two 50 pF flying capacitors, nine
+bootstrapped switch cells, two ground switch cells and the vmax selector.
+Usage: python3 layout/power_stage.py OUT.gds [CELL]
+"""
+
+import sys
+
+import klayout.db as db
+
+# SKY130 layers (GDS layer, datatype)
+NWELL = (64, 20)
+DNWELL = (64, 18)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+M1 = (68, 20)
+VIA1 = (68, 44)
+M2 = (69, 20)
+VIA2 = (69, 44)
+M3 = (70, 20)
+VIA3 = (70, 44)
+M4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+HVI = (75, 20)
+NPC = (95, 20)
+PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
+LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+
+GRID = 0.005
+
+
+def snap(v):
+    return round(v / GRID) * GRID
+
+
+class Drawing:
+    """One cell of the layout, with rectangles in micrometres."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        li = self.layout.layer(*layer)
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(li).insert(db.DBox(x0, y0, x1, y1))
+        return (x0, y0, x1, y1)
+
+    def pin(self, layer, name, x0, y0, x1, y1):
+        """A port: pin shape and label on the same metal."""
+        self.box(PIN[layer], x0, y0, x1, y1)
+        li = self.layout.layer(*LABEL[layer])
+        self.cell.shapes(li).insert(db.DText(name, db.DTrans(db.DVector(snap((x0 + x1) / 2), snap((y0 + y1) / 2)))))
+
+    def place(self, other, x, y, rot=0, mirror=False):
+        t = db.DTrans(rot, mirror, db.DVector(snap(x), snap(y)))
+        self.cell.insert(db.DCellInstArray(other.cell.cell_index(), t))
+
+
+# Contacts and vias
+# Each cut is the rule's size; the metal around it takes the larger of the two
+# enclosures on every side, so a cut may sit at any place on a strip.
+
+def cuts(d, layer, size, space, x0, y0, x1, y1, margin):
+    """Fill the box, less margin on every side, with cuts; returns their count."""
+    pitch = size + space
+    nx = max(1, int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1)
+    sx = x0 + ((x1 - x0) - (nx * size + (nx - 1) * space)) / 2
+    sy = y0 + ((y1 - y0) - (ny * size + (ny - 1) * space)) / 2
+    for i in range(nx):
+        for j in range(ny):
+            d.box(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+    return nx * ny
+
+
+def via1(d, x0, y0, x1, y1):
+    """met1 to met2 over a box at least 0.32 um on each side."""
+    d.box(M1, x0, y0, x1, y1)
+    d.box(M2, x0, y0, x1, y1)
+    cuts(d, VIA1, 0.15, 0.17, x0, y0, x1, y1, 0.085)
+
+
+def via2(d, x0, y0, x1, y1):
+    """met2 to met3 over a box at least 0.38 um on each side."""
+    d.box(M2, x0, y0, x1, y1)
+    d.box(M3, x0, y0, x1, y1)
+    cuts(d, VIA2, 0.2, 0.2, x0, y0, x1, y1, 0.09)
+
+
+def via3(d, x0, y0, x1, y1):
+    """met3 to met4 over a box at least 0.38 um on each side."""
+    d.box(M3, x0, y0, x1, y1)
+    d.box(M4, x0, y0, x1, y1)
+    cuts(d, VIA3, 0.2, 0.2, x0, y0, x1, y1, 0.09)
+
+
+def stack(d, x, y, top):
+    """Vias from met1 up to met2, met3 or met4, centred on (x, y), 0.4 um square."""
+    h = 0.2
+    if top >= 2:
+        via1(d, x - h, y - h, x + h, y + h)
+    if top >= 3:
+        via2(d, x - h, y - h, x + h, y + h)
+    if top >= 4:
+        via3(d, x - h, y - h, x + h, y + h)
+
+
+# Transistors
+# A device is drawn with its gates vertical and its source and drain strips
+# between them, the first strip at x. Fingers share their strips; the gates
+# meet in a poly bar above the diffusion, contacted to met1 at each gate.
+# Strip and bar placements follow licon.11 (0.055 to the gate), poly.8 (0.13
+# endcap), licon.14 (0.19 from a poly contact to diffusion) and npc.5.
+
+SD = 0.45          # source or drain strip length between gates
+ENDCAP = 0.2       # poly past the diffusion at the bottom
+BAR_GAP = 0.2      # diffusion to the poly bar
+
+
+def mos(d, x, y, kind, w, l, nf=1, hv=False):
+    """Draw one transistor with its lower left diffusion corner at (x, y).
+
+    kind is 'n' or 'p'. Returns the met1 boxes: 'g' (the gate bar), 'sd'
+    (strips from left to right; even ones are the source side), and 'box'
+    (the device's extent without implants or wells).
+    """
+    wf = snap(w / nf)
+    xs = [x + i * (SD + l) for i in range(nf + 1)]
+    length = (nf + 1) * SD + nf * l
+    d.box(DIFF, x, y, x + length, y + wf)
+    implant = NSDM if kind == 'n' else PSDM
+    d.box(implant, x - 0.125, y - 0.125, x + length + 0.125, y + wf + 0.125)
+
+    # gates and the poly bar with its contacts
+    bar0 = y + wf + BAR_GAP
+    bar1 = bar0 + 0.35
+    gates = []
+    for i in range(nf):
+        g0 = x + SD + i * (SD + l)
+        d.box(POLY, g0, y - ENDCAP, g0 + l, bar0)
+        gates.append(g0 + l / 2)
+    bx0 = min(gates[0] - 0.165, x + SD)
+    bx1 = max(gates[-1] + 0.165, x + SD + nf * l + (nf - 1) * SD)
+    d.box(POLY, bx0, bar0, bx1, bar1)
+    lc0 = bar0 + 0.09
+    for g in gates:
+        d.box(LICON, g - 0.085, lc0, g + 0.085, lc0 + 0.17)
+        d.box(MCON, g - 0.085, lc0, g + 0.085, lc0 + 0.17)
+    d.box(NPC, gates[0] - 0.185, lc0 - 0.1, gates[-1] + 0.185, lc0 + 0.27)
+    d.box(LI, gates[0] - 0.165, lc0, gates[-1] + 0.165, lc0 + 0.17)
+    g = d.box(M1, gates[0] - 0.2, lc0 - 0.03, gates[-1] + 0.2, lc0 + 0.2)
+
+    # source and drain strips
+    sd = []
+    n = max(1, int((wf - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+    c0 = y + (wf - (n * 0.17 + (n - 1) * 0.17)) / 2
+    for xi in xs:
+        cx = xi + SD / 2
+        for j in range(n):
+            cy = c0 + j * 0.34
+            d.box(LICON, cx - 0.085, cy, cx + 0.085, cy + 0.17)
+        top = c0 + (n - 1) * 0.34 + 0.17
+        cuts(d, MCON, 0.17, 0.19, cx - 0.085, c0, cx + 0.085, top, 0.0)
+        d.box(LI, cx - 0.085, c0 - 0.08, cx + 0.085, top + 0.08)
+        sd.append(d.box(M1, cx - 0.16, min(c0 - 0.06, y + wf / 2 - 0.2), cx + 0.16, max(top + 0.06, y + wf / 2 + 0.2)))
+
+    ext = (x, y - ENDCAP, x + length, bar1)
+    if hv:
+        d.box(HVI, ext[0] - 0.3, ext[1] - 0.3, ext[2] + 0.3, ext[3] + 0.3)
+    return {'g': g, 'sd': sd, 'box': ext}
+
+
+def tap(d, x0, y0, x1, kind, hv=False):
+    """A horizontal tap strip 0.41 um high from (x0, y0) to x1, with met1 over it.
+
+    kind 'p' ties a p-well or the substrate, 'n' an n-well.
+    """
+    y1 = y0 + 0.41
+    d.box(TAP, x0, y0, x1, y1)
+    d.box(PSDM if kind == 'p' else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    cuts(d, LICON, 0.17, 0.17, x0, y0, x1, y1, 0.12)
+    cuts(d, MCON, 0.17, 0.19, x0, y0, x1, y1, 0.12)
+    d.box(LI, x0 + 0.04, y0 + 0.12, x1 - 0.04, y1 - 0.12)
+    m = d.box(M1, x0, y0 + 0.06, x1, y1 - 0.06)
+    if hv:
+        d.box(HVI, x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
+    return m
+
+
+# MIM capacitor
+# capm over a met3 bottom plate (capm.3: 0.14 enclosure), the top plate
+# reached from met4 through via3 (capm.4: 0.14 inside capm).
+
+def mim(d, x, y, w, l):
+    """Capacitor w by l with its capm lower left corner at (x, y).
+
+    Returns the met3 bottom plate and the met4 top-plate box.
+    """
+    d.box(CAPM, x, y, x + w, y + l)
+    bottom = d.box(M3, x - 0.5, y - 0.5, x + w + 0.5, y + l + 0.5)
+    cuts(d, VIA3, 0.2, 0.2, x + 0.34, y + 0.34, x + w - 0.34, y + l - 0.34, 0.0)
+    top = d.box(M4, x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+    return bottom, top
+
+
+# Cell interface
+# The switch cells sit side by side in one row and share five met3 rails that
+# run through the bottom of every cell, so that abutting cells join them.
+# Rails are 1 um high; nothing else of a cell's met3 lies below RAIL_TOP.
+RAILS = {'sub': 0.5, 'gnd': 2.0, 'vout': 3.5, 'vmax': 5.0, 'hold': 6.5}
+RAIL_HEIGHT = 1.0
+RAIL_TOP = 8.5
+EDGE = 3.2         # wells and deep n-well stay this far inside the left and right cell edges
+
+
+def rails(d, width, labels):
+    """Draw the five rails across a cell of the given width."""
+    pins = {}
+    for name, y in RAILS.items():
+        pins[name] = d.box(M3, 0, y, width, y + RAIL_HEIGHT)
+        if labels:
+            d.pin(M3, name, *pins[name])
+    return pins
+
+
+# Bootstrapped switch cell
+
+def switch_cell(layout, labels=False):
+    raise NotImplementedError('power_stage_switch is not drawn yet')
+
+
+# Ground switch cell
+
+def ground_switch_cell(layout, labels=False):
+    raise NotImplementedError('power_stage_ground_switch is not drawn yet')
+
+
+# Power stage
+
+def power_stage(layout, labels=True):
+    raise NotImplementedError('power_stage is not drawn yet')
+
+
+CELLS = {
+    'power_stage': power_stage,
+    'power_stage_switch': switch_cell,
+    'power_stage_ground_switch': ground_switch_cell,
+}
+
+
+def main():
+    if len(sys.argv) not in (2, 3):
+        sys.exit('usage: power_stage.py OUT.gds [CELL]')
+    name = sys.argv[2] if len(sys.argv) == 3 else 'power_stage'
+    if name not in CELLS:
+        sys.exit(f'power_stage.py: no cell {name}; cells are {", ".join(CELLS)}')
+    layout = db.Layout()
+    layout.dbu = 0.001
+    CELLS[name](layout, labels=True)
+    layout.write(sys.argv[1])
+    print(f'power_stage.py: wrote {name} to {sys.argv[1]}')
+
+
+if __name__ == '__main__':
+    main()
