@@ -16,7 +16,10 @@ CONTROLLER_GATES := $(CONTROLLER_BUILD)/controller_gates.v
 CONTROLLER_LOGIC := $(CONTROLLER_BUILD)/controller_logic.vvp
 KIT_VERILOG := $(KIT)/verilog
 
-.PHONY: controller test test-python test-rtl test-gates clean
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT_BUILD := build/layout
+
+.PHONY: controller layout layout-plot test test-python test-rtl test-gates clean
 
 # Controller synthesis and SPICE netlist
 controller: spice/controller.spice $(CONTROLLER_LOGIC)
@@ -36,6 +39,17 @@ $(CONTROLLER_JSON): rtl/controller.sv rtl/synth.tcl
 $(CONTROLLER_LOGIC): rtl/controller_logic.sv $(CONTROLLER_JSON)
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.3 -s controller_logic -o $@ \
 		rtl/controller_logic.sv $(CONTROLLER_GATES) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+# Power stage layout, drawn with klayout.db
+layout: $(LAYOUT_BUILD)/power_stage.gds
+
+$(LAYOUT_BUILD)/power_stage.gds: layout/power_stage.py
+	mkdir -p $(LAYOUT_BUILD)
+	$(LAYOUT_PYTHON) layout/power_stage.py $@
+
+# The committed plot of the layout (doc/power_stage_layout.png)
+layout-plot: $(LAYOUT_BUILD)/power_stage.gds
+	$(LAYOUT_PYTHON) layout/plot.py $< doc/power_stage_layout.png
 
 # Tests: measurements, budget, controller RTL and gates
 test: test-python test-rtl test-gates
@@ -58,4 +72,4 @@ test-gates: $(CONTROLLER_GATES)
 	$(VVP) -n $(CONTROLLER_BUILD)/controller_gates_tb.vvp
 
 clean:
-	rm -rf build/controller
+	rm -rf build/controller build/layout

@@ -114,6 +114,20 @@ def stack(d, x, y, top):
         via3(d, x - h, y - h, x + h, y + h)
 
 
+def strap(d, strips, layer, y0, y1):
+    """Join met1 strips by a bar from y0 to y1: on met1 the strips reach it,
+    on met2 a via sits on each strip where the bar crosses it."""
+    x0 = min(s[0] for s in strips)
+    x1 = max(s[2] for s in strips)
+    if layer == M1:
+        for s in strips:
+            d.box(M1, s[0], min(s[1], y0), s[2], max(s[3], y1))
+        return d.box(M1, x0, y0, x1, y1)
+    for s in strips:
+        via1(d, s[0], y0, s[2], y1)
+    return d.box(M2, x0, y0, x1, y1)
+
+
 # Transistors
 # A device is drawn with its gates vertical and its source and drain strips
 # between them, the first strip at x. Fingers share their strips; the gates
@@ -200,14 +214,21 @@ def tap(d, x0, y0, x1, kind, hv=False):
 # capm over a met3 bottom plate (capm.3: 0.14 enclosure), the top plate
 # reached from met4 through via3 (capm.4: 0.14 inside capm).
 
-def mim(d, x, y, w, l):
+def mim(d, x, y, w, l, rows=None):
     """Capacitor w by l with its capm lower left corner at (x, y).
 
-    Returns the met3 bottom plate and the met4 top-plate box.
+    rows, if given, is the pitch of horizontal via3 rows in place of a full
+    array. Returns the met3 bottom plate and the met4 top-plate box.
     """
     d.box(CAPM, x, y, x + w, y + l)
     bottom = d.box(M3, x - 0.5, y - 0.5, x + w + 0.5, y + l + 0.5)
-    cuts(d, VIA3, 0.2, 0.2, x + 0.34, y + 0.34, x + w - 0.34, y + l - 0.34, 0.0)
+    if rows is None:
+        cuts(d, VIA3, 0.2, 0.2, x + 0.34, y + 0.34, x + w - 0.34, y + l - 0.34, 0.0)
+    else:
+        count = int((l - 0.68 - 0.2) / rows) + 1
+        start = y + (l - (count - 1) * rows - 0.2) / 2
+        for k in range(count):
+            cuts(d, VIA3, 0.2, 0.2, x + 0.34, start + k * rows, x + w - 0.34, start + k * rows + 0.2, 0.0)
     top = d.box(M4, x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
     return bottom, top
 
@@ -245,9 +266,141 @@ def ground_switch_cell(layout, labels=False):
 
 
 # Power stage
+# The switch row sits at the bottom with the vmax selector and its
+# decoupling capacitor at its left end. Seven met3 buses run above the row,
+# and each switch reaches its two buses by met2 straps. The flying capacitors
+# sit above the buses, each plate joined to its bus by a met4 strap.
+
+# switch, its a and b nets, ground switch or not
+SWITCHES = [
+    ('sw1', 'vin', 't1', False), ('sw10', 'vin', 'b1', False), ('sw2', 'vin', 't2', False),
+    ('sw11', 'vin', 'b2', False), ('sw5', 'vout', 't1', False), ('sw3', 'vout', 'b1', False),
+    ('sw8', 'vout', 't2', False), ('sw4', 'vout', 'b2', False), ('sw6', 't2', 'b1', False),
+    ('sw9', 'gnd', 'b1', True), ('sw7', 'gnd', 'b2', True),
+]
+BUSES = ['gnd', 'vout', 'vin', 'b1', 'b2', 't1', 't2']
+BUS_HEIGHT = 3.0
+BUS_PITCH = 4.5
+FLYING = 158.0     # flying capacitor side, 50 pF
+DECAP = 22.0       # vmax decoupling side
+STRAP = 10.0       # width of a capacitor plate's strap
+SELECTOR_WIDTH = 44.0
+SELECTOR_HEIGHT = RAIL_TOP + 3.0 + DECAP + 1.0
+
+
+def selector(d, rail, vin_bus):
+    """The vmax selector and its decoupling, above the rails at the row's left end.
+
+    Returns the block's width and the boxes of its own ports.
+    """
+    ports = {}
+
+    # selector pair in the n-well on nwell, drains on vmax
+    y = RAIL_TOP + 3.0
+    pair = {}
+    for name, x in (('vin', 5.0), ('vout', 10.0)):
+        m = mos(d, x, y, 'p', 4, 0.5, nf=2, hv=True)
+        strap(d, m['sd'][0::2], M1, y - 0.75, y - 0.45)
+        for drain in m['sd'][1::2]:
+            d.box(M2, drain[0], rail['vmax'][1], drain[2], drain[3])
+            via1(d, drain[0], drain[1], drain[2], drain[1] + 0.4)
+            via2(d, drain[0], rail['vmax'][1], drain[2] + 0.06, rail['vmax'][3])
+        pair[name] = m
+        ports['gsel_' + name] = m['g']
+    well = tap(d, 5.0, y - 1.9, 12.35, 'n', hv=True)
+    d.box(NWELL, 4.2, y - 2.4, 13.15, y + 3.0)
+    d.box(HVI, 3.8, y - 2.8, 13.55, y + 3.4)
+    ports['nwell'] = well
+
+    # sources to vin above and vout below
+    first = pair['vin']['sd'][0]
+    d.box(M2, first[0], first[1], first[2], vin_bus[3])
+    via1(d, first[0], first[1], first[2], first[1] + 0.4)
+    via2(d, first[0], vin_bus[1], first[2] + 0.06, vin_bus[3])
+    last = pair['vout']['sd'][2]
+    d.box(M2, last[0], rail['vout'][1], last[2], last[3])
+    via1(d, last[0], last[3] - 0.4, last[2], last[3])
+    via2(d, last[0], rail['vout'][1], last[2] + 0.06, rail['vout'][3])
+
+    # decoupling, top plate on vmax, bottom plate on sub
+    cx, cy = 18.0, RAIL_TOP + 3.0
+    plate, upper = mim(d, cx, cy, DECAP, DECAP)
+    d.box(M4, cx + 2.0, rail['vmax'][1], cx + 6.0, upper[1] + 1.0)
+    via3(d, cx + 2.0, rail['vmax'][1], cx + 6.0, rail['vmax'][3])
+    d.box(M3, cx - 4.0, cy, cx, cy + 5.0)
+    via3(d, cx - 4.0, cy + 1.0, cx - 1.0, cy + 5.0)
+    d.box(M4, cx - 4.0, rail['sub'][1], cx - 1.0, cy + 5.0)
+    via3(d, cx - 4.0, rail['sub'][1], cx - 1.0, rail['sub'][3])
+    return cx + DECAP + 4.0, ports, cy + DECAP + 0.5
+
 
 def power_stage(layout, labels=True):
-    raise NotImplementedError('power_stage is not drawn yet')
+    d = Drawing(layout, 'power_stage')
+    switch, switch_pins = switch_cell(layout)
+    ground, ground_pins = ground_switch_cell(layout)
+
+    # rails and buses
+    width = SELECTOR_WIDTH + switch_pins['width'] * 9 + ground_pins['width'] * 2 + 6.0
+    row_top = max(switch_pins['height'], ground_pins['height'], SELECTOR_HEIGHT)
+    rail = rails(d, width, labels=False)
+    bus = {}
+    for k, net in enumerate(BUSES):
+        y = row_top + 2.0 + k * BUS_PITCH
+        bus[net] = d.box(M3, 0, y, width, y + BUS_HEIGHT)
+
+    # selector and switch row
+    x, nets, _ = selector(d, rail, bus['vin'])
+    places = []
+    for name, a, b, grounded in SWITCHES:
+        cell, pins = (ground, ground_pins) if grounded else (switch, switch_pins)
+        d.place(cell, x, 0)
+        places.append((name, a, b, x, pins))
+        x += pins['width']
+    row_end = width
+
+    # switch straps and switch controls
+    for name, a, b, x, pins in places:
+        for port, net in (('a', a), ('b', b)):
+            p = pins[port]
+            track = bus[net]
+            d.box(M2, x + p[0], p[3], x + p[2], track[3])
+            via2(d, x + p[0], track[1], x + p[2], track[3])
+        on = pins['on']
+        if labels:
+            d.pin(M2, name, x + on[0], 0, x + on[2], 0.5)
+
+    # vout and gnd buses to their rails at the row's right end
+    for k, net in enumerate(('gnd', 'vout')):
+        sx = row_end - 5.0 + k * 2.5
+        r = rail[net]
+        d.box(M2, sx, r[1], sx + 1.0, bus[net][3])
+        via2(d, sx, r[1], sx + 1.0, r[3])
+        via2(d, sx, bus[net][1], sx + 1.0, bus[net][3])
+
+    # flying capacitors and their plate straps
+    cap_y = bus[BUSES[-1]][3] + 8.0
+    for k, (top, bottom) in enumerate((('t1', 'b1'), ('t2', 'b2'))):
+        cx = 10.0 + k * (FLYING + 12.0)
+        plate, upper = mim(d, cx, cap_y, FLYING, FLYING, rows=5.0)
+        # bottom plate tab and strap
+        tab_y = cap_y - 6.0
+        d.box(M3, cx + 10.0, tab_y, cx + 10.0 + STRAP, cap_y)
+        via3(d, cx + 10.0, tab_y, cx + 10.0 + STRAP, tab_y + 3.0)
+        d.box(M4, cx + 10.0, bus[bottom][1], cx + 10.0 + STRAP, tab_y + 3.0)
+        via3(d, cx + 10.0, bus[bottom][1], cx + 10.0 + STRAP, bus[bottom][3])
+        # top plate strap
+        sx = cx + FLYING - 20.0
+        d.box(M4, sx, bus[top][1], sx + STRAP, upper[1] + 1.0)
+        via3(d, sx, bus[top][1], sx + STRAP, bus[top][3])
+
+    if labels:
+        for net in ('sub', 'gnd', 'vout', 'vmax', 'hold'):
+            r = rail[net]
+            d.pin(M3, net, r[0], r[1], r[0] + 1.0, r[3])
+        d.pin(M3, 'vin', 0, bus['vin'][1], 1.0, bus['vin'][3])
+        for net, box in nets.items():
+            d.pin(M1, net, *box)
+    return d, {'width': row_end, 'height': cap_y + FLYING}
 
 
 CELLS = {

@@ -13,17 +13,12 @@
 Xmain b g a well sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 
 * bootstrap capacitor, top plate on top
+* The p-well sits in a deep n-well on top. Its junctions and the capacitor's
+* bottom plate come from the layout's extraction as capacitors. The kit's
+* pw2dn and ps2dn diodes are not used, because their series resistance works
+* out near 1e-11 ohm at these areas and ngspice then loses up to 15 uA at
+* their internal node.
 Xboot top well sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* bottom plate of the bootstrap capacitor, estimated 3% of 0.5 pF
-Cboot_bottom well sub 15f
-
-* isolated p-well and its deep n-well
-* The junctions are estimated capacitors (60 um2 of p-well, 120 um2 of deep
-* n-well, at 1.8 V reverse bias, tt). The kit's pw2dn and ps2dn diodes are not
-* used, because their series resistance works out near 1e-11 ohm at these areas
-* and ngspice then loses up to 15 uA at their internal node.
-Cwell_junction well top 23f
-Cdeep_junction top sub 30f
 
 * complement of on, from vout
 Xinv_p off on vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -64,14 +59,10 @@ Xmain2 b g a a sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 Xmain3 b g a a sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 Xmain4 b g a a sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 
-* isolated p-well on a, deep n-well on vout
-* The switch sits in its own p-well to keep its body current off the substrate.
-* A turn-on from b at up to 3.1 V drives impact-ionization current into the
-* body, and b below ground forward-biases the drain junction into the p-well.
-* Both junctions are estimated capacitors (150 um2 of p-well, 260 um2 of deep n-well,
-* scaled from the bootstrapped cell's figures), for the same reason as there.
-Cwell_junction a vout 57f
-Cdeep_junction sub vout 65f
+* The switch sits in its own p-well on a, in a deep n-well on vout, to keep
+* its body current off the substrate. A turn-on from b at up to 3.1 V drives
+* impact-ionization current into the body, and b below ground forward-biases
+* the drain junction into the p-well. The junctions come from extraction.
 
 * complement of on, from vout
 Xinv_p off on vout vout sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -89,12 +80,6 @@ Xhold_n g hold gnd sub sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3
 * flying capacitors, 50 pF each
 Xc1 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Xc2 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-
-* estimated bottom-plate and wiring capacitance
-Cb1 b1 sub 0.75p
-Cb2 b2 sub 0.75p
-Ct1 t1 sub 0.1p
-Ct2 t2 sub 0.1p
 
 * switches S1 to S11
 Xs1 vin t1 sw1 hold vout vmax gnd sub power_stage_switch
