@@ -240,8 +240,132 @@ def switch_cell(layout, labels=False):
 
 # Ground switch cell
 
+class Flipped:
+    """Draws into d mirrored about the line y = axis."""
+
+    def __init__(self, d, axis):
+        self.d = d
+        self.axis = axis
+
+    def box(self, layer, x0, y0, x1, y1):
+        return self.d.box(layer, x0, 2 * self.axis - y0, x1, 2 * self.axis - y1)
+
+
+def mos_down(d, x, y, kind, w, l, nf=1, hv=False):
+    """mos() with its gate bar below the diffusion; (x, y) is still the lower left diffusion corner."""
+    return mos(Flipped(d, y + snap(w / nf) / 2), x, y, kind, w, l, nf=nf, hv=hv)
+
+
 def ground_switch_cell(layout, labels=False):
-    raise NotImplementedError('power_stage_ground_switch is not drawn yet')
+    d = Drawing(layout, 'power_stage_ground_switch')
+    width = 23.0
+    height = 32.0
+    pins = rails(d, width, labels)
+
+    # inverter and gate drivers
+    d.box(NWELL, 3.3, 9.2, 6.0, 13.3)
+    inv_p = mos_down(d, 4.5, 10.0, 'p', 0.84, 0.15)
+    drive_p = mos_down(d, 4.5, 12.5, 'p', 0.42, 0.15)
+    inv_n = mos_down(d, 6.8, 10.0, 'n', 0.42, 0.15)
+    drive_n = mos_down(d, 6.8, 12.5, 'n', 2, 0.15, nf=2)
+    hold_n = mos_down(d, 11.0, 12.5, 'n', 1, 0.5, hv=True)
+    nwell_tap = tap(d, 3.5, 10.2, 4.1, 'n')
+    sub_tap = tap(d, 6.8, 11.2, 10.2, 'p')
+
+    # on from the bottom edge to both inverter gates
+    pins['on'] = d.box(M2, 6.0, 0.0, 6.4, 9.8)
+    via1(d, 6.0, 9.4, 6.4, 9.8)
+    d.box(M1, inv_p['g'][0], inv_p['g'][1], inv_n['g'][2], inv_p['g'][3])
+
+    # off from the inverter to both driver gates
+    d.box(M1, inv_p['sd'][1][0], 10.15, inv_n['sd'][0][2], 10.4)
+    d.box(M1, 6.05, 10.15, 6.35, drive_p['g'][3])
+    d.box(M1, drive_p['g'][0], drive_p['g'][1], drive_n['g'][2], drive_p['g'][3])
+
+    # vout to the nwell tap and the inverter source
+    d.box(M1, 3.5, nwell_tap[1], inv_p['sd'][0][2], nwell_tap[3])
+    via1(d, 3.5, 10.2, 3.9, 10.6)
+    d.box(M2, 3.5, 3.7, 3.9, 21.0)
+    via2(d, 3.5, 3.7, 3.9, 4.3)
+
+    # gnd to the NMOS sources
+    for x0, _, x1, _ in (drive_n['sd'][0], drive_n['sd'][2], hold_n['sd'][1]):
+        via1(d, x0, 12.6, x1, 13.3)
+    d.box(M2, drive_n['sd'][0][0], 12.8, hold_n['sd'][1][2], 13.2)
+    x0, y0, x1, y1 = inv_n['sd'][1]
+    via1(d, x0, y0, x1, y1)
+    d.box(M2, x0, y0, 9.6, y1)
+    d.box(M2, 9.2, 2.2, 9.6, 13.2)
+    via2(d, 9.2, 2.2, 9.6, 2.8)
+
+    # sub to the substrate tap
+    via1(d, 9.8, 11.2, 10.2, 11.6)
+    d.box(M2, 9.8, 0.7, 10.2, 11.6)
+    via2(d, 9.8, 0.7, 10.2, 1.3)
+
+    # g from the driver drains
+    for strip in (drive_p['sd'][1], drive_n['sd'][1], hold_n['sd'][0]):
+        d.box(M1, strip[0], strip[1], strip[2], 14.2)
+    d.box(M1, drive_p['sd'][1][0], 13.8, hold_n['sd'][0][2], 14.2)
+    via1(d, 10.8, 13.8, 11.4, 14.2)
+    d.box(M2, 10.8, 13.8, 11.4, 22.0)
+
+    # feed from the hold PMOS to the driver PMOS
+    x0, y0, x1, y1 = drive_p['sd'][0]
+    via1(d, x0, y0, x1, y1)
+    d.box(M2, 4.525, y0, 4.925, 19.6)
+
+    # isolated p-well: deep n-well and its n-well ring on vout
+    d.box(DNWELL, 4.2, 18.0, width - 4.2, 30.1)
+    d.box(NWELL, 3.8, 17.6, width - 3.8, 21.4)
+    d.box(NWELL, 3.8, 28.9, width - 3.8, 30.5)
+    d.box(NWELL, 3.8, 17.6, 5.4, 30.5)
+    d.box(NWELL, width - 5.4, 17.6, width - 3.8, 30.5)
+    d.box(HVI, EDGE, 17.0, width - EDGE, 31.1)
+
+    # hold PMOS in the ring, sources joined at the ring tap
+    hold_p = mos_down(d, 6.0, 18.6, 'p', 6, 0.5, nf=4, hv=True)
+    ring_tap = tap(d, 6.0, 20.6, 10.25, 'n', hv=True)
+    for strip in hold_p['sd'][0::2]:
+        d.box(M1, strip[0], strip[1], strip[2], ring_tap[3])
+    for strip in hold_p['sd'][1::2]:
+        via1(d, strip[0], 18.7, strip[2], 19.8)
+    d.box(M2, 4.525, 18.9, hold_p['sd'][3][2], 19.6)
+    d.box(M1, 3.5, ring_tap[1], 6.0, ring_tap[3])
+    via1(d, 3.5, 20.6, 3.9, 21.0)
+
+    # hold to both hold gates
+    d.box(M1, hold_n['g'][2], hold_n['g'][1], 13.0, hold_n['g'][3])
+    via1(d, 12.6, 11.95, 13.0, 12.35)
+    d.box(M1, hold_p['g'][2], hold_p['g'][1], 13.0, hold_p['g'][3])
+    via1(d, 12.6, 17.95, 13.0, 18.35)
+    d.box(M2, 12.6, 6.7, 13.0, 18.35)
+    via2(d, 12.6, 6.7, 13.0, 7.3)
+
+    # main switch, gate bar down towards its driver
+    main = mos_down(d, 6.2, 22.2, 'n', 40, 0.5, nf=8, hv=True)
+    via1(d, 10.8, 21.6, 11.4, 22.0)
+    d.box(M1, 10.8, main['g'][1], 11.4, main['g'][3])
+
+    # a: sources into the p-well tap and a wide met1 strap
+    well_tap = tap(d, 6.2, 27.7, 14.25, 'p', hv=True)
+    for strip in main['sd'][0::2]:
+        d.box(M1, strip[0], strip[1], strip[2], 28.8)
+    via1(d, 6.2, 27.6, 14.25, 28.8)
+    pins['a'] = d.box(M2, 6.2, 27.6, 14.25, height)
+
+    # b: drains onto a met2 strap that turns up beside the switch
+    for strip in main['sd'][1::2]:
+        via1(d, strip[0], 22.6, strip[2], 26.8)
+    d.box(M2, main['sd'][1][0], 22.6, 17.5, 26.8)
+    pins['b'] = d.box(M2, 15.0, 22.6, 17.5, height)
+
+    if labels:
+        for name in ('a', 'b', 'on'):
+            d.pin(M2, name, *pins[name])
+    pins['width'] = width
+    pins['height'] = height
+    return d, pins
 
 
 # Power stage
