@@ -233,9 +233,234 @@ def rails(d, width, labels):
 
 
 # Bootstrapped switch cell
+# The isolated p-well holds the main switch at its top, so that a and b leave
+# the cell upwards after a few micrometres. The PMOS on top sit in the wide
+# lower side of the n-well ring, the substrate NMOS in a row between the ring
+# and the rails, and the inverter under the rails. The bootstrap capacitor
+# covers the p-well, whose own net is its bottom plate.
+
+def via1_pad(d, x, y0, y1):
+    """via1 0.4 um wide, centred on x."""
+    box = (x - 0.2, y0, x + 0.2, y1)
+    via1(d, *box)
+    return box
+
+
+def strip_via(d, strip):
+    """via1 along a source or drain strip."""
+    box = (strip[0], strip[1] + 0.04, strip[2], strip[3] - 0.04)
+    via1(d, *box)
+    return box
+
+
+def gate_via(d, device):
+    """via1 on the middle of a gate bar, reaching up from its lower edge; returns its centre."""
+    x0, y0, x1, _ = device['g']
+    xc = (x0 + x1) / 2
+    via1(d, xc - 0.16, y0, xc + 0.16, y0 + 0.32)
+    return xc
+
+
+def extend_down(d, strip, y):
+    """Extend a met1 strip down to y."""
+    d.box(M1, strip[0], y, strip[2], strip[1] + 0.1)
+
 
 def switch_cell(layout, labels=False):
-    raise NotImplementedError('power_stage_switch is not drawn yet')
+    width, height = 24.0, 27.0
+    d = Drawing(layout, 'power_stage_switch')
+    pins = rails(d, width, labels)
+
+    # Set the rows
+    row = 9.0                 # substrate NMOS, diffusion bottom
+    ring = 12.2               # n-well ring, outer lower edge
+    pmos = ring + 1.6         # PMOS in the ring's lower side
+    well_bottom = ring + 3.5  # p-well, inner lower edge of the ring
+    main = well_bottom + 2.7  # main switch
+
+    # Draw the deep n-well, its ring and the HV marker
+    left, right, ring_top = 3.8, 20.2, 23.6
+    d.box(DNWELL, left + 0.4, ring + 0.4, right - 0.4, ring_top - 0.4)
+    d.box(NWELL, left, ring, right, well_bottom)
+    d.box(NWELL, left, ring_top - 1.6, right, ring_top)
+    d.box(NWELL, left, ring, left + 1.6, ring_top)
+    d.box(NWELL, right - 1.6, ring, right, ring_top)
+    d.box(HVI, left - 0.6, 8.4, right + 0.6, ring_top + 0.6)
+
+    # Place the main switch, sources joined below it
+    switch = mos(d, 6.5, main, 'n', 10, 0.5, nf=4)
+    strips = switch['sd']
+    source_bar = d.box(M1, 4.595, main - 1.3, 11.985, main - 0.3)
+    for s in strips[0::2]:
+        extend_down(d, s, main - 0.3)
+
+    # Run a up the left and b straight up to the top edge
+    # Via boxes are kept an even number of grid steps wide: cuts() centres its
+    # array, and an odd width puts every cut half a step off the grid.
+    via1(d, 4.595, source_bar[1], strips[0][2], source_bar[3])
+    strip_via(d, strips[0])
+    a_pin = d.box(M2, 4.595, source_bar[1], strips[0][2], height)
+    for s in strips[1::2]:
+        strip_via(d, s)
+    b_pin = d.box(M2, strips[1][0], strips[1][1], strips[3][2], height)
+
+    # Place the well switch and the pgate keeper beside it
+    well_on = mos(d, 11.6, main, 'n', 1, 0.5)
+    keep = mos(d, 13.9, main, 'n', 0.42, 1)
+    extend_down(d, well_on['sd'][0], main - 0.3)
+
+    # Tie the p-well to well
+    well_tap = tap(d, 5.9, well_bottom + 0.5, 14.9, 'p')
+    extend_down(d, well_on['sd'][1], well_tap[1])
+    extend_down(d, keep['sd'][0], well_tap[1])
+
+    # Carry the gate from the switch's bar to the small gates and a met2 riser
+    gate_bar = switch['g']
+    gate_x = 17.575
+    d.box(M1, gate_bar[0], gate_bar[1], gate_x + 0.2, gate_bar[3])
+    via1_pad(d, gate_x, gate_bar[1] - 0.06, gate_bar[3] + 0.11)
+    for m in (well_on, keep):
+        d.box(M1, m['g'][0], m['g'][1], m['g'][2], gate_bar[3])
+
+    # Place the PMOS in the ring and tie it to top
+    pgate_off = mos(d, 12.8, pmos, 'p', 1, 0.5)
+    lift = mos(d, 16.4, pmos, 'p', 1, 0.5)
+    charge = mos(d, 18.3, pmos, 'p', 1, 0.5)
+    d.box(PSDM, lift['box'][2], pmos - 0.125, charge['box'][0], pmos + 1.125)
+    top_tap = tap(d, 12.5, ring + 0.45, 19.7, 'n')
+    for s in (pgate_off['sd'][0], lift['sd'][0], charge['sd'][0]):
+        extend_down(d, s, top_tap[1])
+
+    # Join pgate: keeper drain, lift gate, pull-up drain
+    keep_drain = keep['sd'][1]
+    d.box(M1, keep_drain[0], ring + 1.0, keep_drain[2], keep_drain[3])
+    d.box(M1, keep_drain[0], lift['g'][1], lift['g'][2], lift['g'][3])
+    channel = d.box(M1, pgate_off['sd'][1][0], ring + 1.0, keep_drain[2], ring + 1.3)
+    extend_down(d, pgate_off['sd'][1], channel[1])
+    pgate_x = 14.8
+    via1_pad(d, pgate_x, ring + 0.95, ring + 1.35)
+
+    # Bring the gate down on met2 to the lift drain and the PMOS gates
+    low = 12.4                # met2 jogs between the ring and the substrate row
+    d.box(M2, gate_x - 0.2, low, gate_x + 0.2, gate_bar[3] + 0.11)
+    strip_via(d, lift['sd'][1])
+    gate_via(d, pgate_off)
+    gate_via(d, charge)
+    d.box(M2, pgate_off['g'][0] + 0.04, pmos + 1.26, charge['g'][2] - 0.04, pmos + 1.7)
+
+    # Feed vout to the charge PMOS down the right side
+    feed = strip_via(d, charge['sd'][1])
+    d.box(M2, feed[0], feed[1], 20.3, feed[1] + 0.4)
+    d.box(M2, 19.9, 3.8, 20.3, feed[1] + 0.4)
+    via2(d, 19.9, 3.8, 20.3, 4.2)
+
+    # Place the substrate row
+    well_hold = mos(d, 4.2, row, 'n', 0.42, 0.5)
+    well_off = mos(d, 6.6, row, 'n', 0.42, 1)
+    pgate_on = mos(d, 9.5, row, 'n', 2, 0.5)
+    gate_hold = mos(d, 12.0, row, 'n', 0.42, 1)
+    gate_off = mos(d, 15.0, row, 'n', 2, 1)
+    cascode = mos(d, 18.0, row, 'n', 2, 0.5)
+
+    # Join the gnd sources under the row and drop to the gnd rail
+    gnd_bus = d.box(M1, 3.5, 8.2, 16.835, 8.6)
+    for s in (well_hold['sd'][0], well_off['sd'][0], gate_hold['sd'][0], gate_off['sd'][1]):
+        extend_down(d, s, gnd_bus[1])
+    via1(d, 3.5, 8.2, 3.9, 8.6)
+    d.box(M2, 3.5, 2.3, 3.9, 8.6)
+    via2(d, 3.5, 2.3, 3.9, 2.7)
+
+    # Join well over the row, up to the p-tap and out to the capacitor plate
+    over = (11.8, 12.1)       # met2 over the row's gate bars
+    for s in (well_hold['sd'][1], well_off['sd'][1], pgate_on['sd'][0]):
+        c = strip_via(d, s)
+        d.box(M2, c[0], c[1], c[2], over[1])
+    d.box(M2, 3.0, over[0], pgate_on['sd'][0][2], over[1])
+    via2(d, 3.0, over[0] - 0.1, 3.4, over[1])
+    via1(d, 8.0, well_tap[1] - 0.06, 8.4, well_tap[1] + 0.34)
+    d.box(M2, 8.0, over[0], 8.4, well_tap[1] + 0.34)
+
+    # Join clamp over the row
+    for s in (gate_hold['sd'][1], gate_off['sd'][0], cascode['sd'][0]):
+        c = strip_via(d, s)
+        d.box(M2, c[0], c[1], c[2], over[1])
+    d.box(M2, gate_hold['sd'][1][0], over[0], cascode['sd'][0][2], over[1])
+
+    # Bring pgate down to its pull-down and the gate to the cascode
+    c = strip_via(d, pgate_on['sd'][1])
+    d.box(M2, c[0], c[1], c[2], low + 0.4)
+    d.box(M2, c[0], low, pgate_x + 0.2, low + 0.4)
+    d.box(M2, pgate_x - 0.2, low, pgate_x + 0.2, ring + 1.35)
+    c = strip_via(d, cascode['sd'][1])
+    d.box(M2, gate_x - 0.2, low, c[2], low + 0.4)
+    d.box(M2, c[0], c[1], c[2], low + 0.4)
+
+    # Drop hold, off and vmax from the gate bars
+    hold_line = d.box(M1, 4.74, 7.66, 13.11, 7.98)
+    off_line = d.box(M1, 7.39, 7.08, 16.11, 7.4)
+    for m, line in ((well_hold, hold_line), (gate_hold, hold_line), (well_off, off_line), (gate_off, off_line)):
+        xc = gate_via(d, m)
+        d.box(M2, xc - 0.16, line[1], xc + 0.16, m['g'][1] + 0.32)
+        via1(d, xc - 0.16, line[1], xc + 0.16, line[3])
+    xc = (well_hold['g'][0] + well_hold['g'][2]) / 2
+    d.box(M2, xc - 0.16, 6.6, xc + 0.16, hold_line[3])
+    via2(d, xc - 0.2, 6.6, xc + 0.2, 7.0)
+    xc = gate_via(d, cascode)
+    d.box(M2, xc - 0.16, 5.3, xc + 0.16, cascode['g'][1] + 0.32)
+    via2(d, xc - 0.2, 5.3, xc + 0.2, 5.7)
+
+    # Run on from the bottom edge to the pgate pull-down
+    on_x = 11.4
+    bar = pgate_on['g']
+    d.box(M1, bar[0], bar[1], on_x + 0.2, bar[3])
+    via1(d, on_x - 0.2, bar[1], on_x + 0.2, bar[1] + 0.32)
+    on_pin = d.box(M2, on_x - 0.2, 0, on_x + 0.2, bar[1] + 0.32)
+
+    # Place the LV inverter under the rails
+    inv_n = mos(d, 13.0, 1.2, 'n', 0.42, 0.15)
+    inv_p = mos(d, 13.0, 3.2, 'p', 0.84, 0.15)
+    d.box(NWELL, 12.6, 2.85, 14.45, 5.6)
+    vout_tap = tap(d, 13.0, 4.85, 14.05, 'n')
+    for m in (inv_n, inv_p):
+        d.box(M1, on_x - 0.2, m['g'][1], m['g'][2], m['g'][3])
+        via1(d, on_x - 0.2, m['g'][1] - 0.05, on_x + 0.2, m['g'][3] + 0.05)
+
+    # Tie the inverter to gnd and vout, and its output to the off line
+    s = strip_via(d, inv_n['sd'][0])
+    d.box(M2, s[0], s[1], s[2], 2.7)
+    via2(d, 13.0, 2.3, 13.42, 2.7)
+    s = strip_via(d, inv_p['sd'][0])
+    via1(d, s[0], vout_tap[1] - 0.06, s[2], vout_tap[3] + 0.06)
+    d.box(M2, s[0], s[1], s[2], vout_tap[3] + 0.06)
+    via2(d, 13.0, 3.6, 13.42, 4.0)
+    out = strip_via(d, inv_n['sd'][1])
+    strip_via(d, inv_p['sd'][1])
+    d.box(M2, out[0], out[1], out[2], off_line[3])
+    via1(d, out[0], off_line[1], out[2], off_line[3])
+
+    # Tie the substrate to sub, at the inverter and under the row
+    tap(d, 12.6, 0.35, 14.9, 'p')
+    via1(d, 14.4, 0.45, 14.8, 0.85)
+    via2(d, 14.4, 0.5, 14.8, 0.9)
+    tap(d, 5.6, 5.9, 10.6, 'p')
+    via1(d, 9.4, 5.9, 9.8, 6.3)
+    d.box(M2, 9.4, 0.6, 9.8, 6.3)
+    via2(d, 9.4, 0.6, 9.8, 1.0)
+
+    # Place the bootstrap capacitor over the p-well; take its top plate to the n-tap
+    # The met3 of the via stack keeps the 1.2 um that the plate needs.
+    _, top_plate = mim(d, 3.5, 9.3, 16, 16)
+    d.box(M1, top_tap[2] - 0.1, top_tap[1], 21.9, top_tap[3])
+    for v in (via1, via2, via3):
+        v(d, 21.3, ring + 0.4, 21.9, ring + 1.0)
+    d.box(M4, top_plate[2] - 0.5, ring + 0.4, 21.9, ring + 1.0)
+
+    pins.update(a=a_pin, b=b_pin, on=on_pin, width=width, height=height)
+    if labels:
+        d.pin(M2, 'a', *a_pin)
+        d.pin(M2, 'b', *b_pin)
+        d.pin(M2, 'on', *on_pin)
+    return d, pins
 
 
 # Ground switch cell
