@@ -47,9 +47,10 @@ $(LAYOUT_BUILD)/power_stage.gds: layout/power_stage.py
 	mkdir -p $(LAYOUT_BUILD)
 	$(LAYOUT_PYTHON) layout/power_stage.py $@
 
-# The committed plot of the layout (doc/power_stage_layout.png)
+# The committed plots of the layout, the whole stage and one switch cell
 layout-plot: $(LAYOUT_BUILD)/power_stage.gds
 	$(LAYOUT_PYTHON) layout/plot.py $< doc/power_stage_layout.png
+	$(LAYOUT_PYTHON) layout/plot.py $< doc/power_stage_switch_layout.png power_stage_switch
 
 # Tests: measurements, budget, controller RTL and gates
 test: test-python test-rtl test-gates

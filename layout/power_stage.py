@@ -74,8 +74,8 @@ def cuts(d, layer, size, space, x0, y0, x1, y1, margin):
     pitch = size + space
     nx = max(1, int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1)
     ny = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1)
-    sx = x0 + ((x1 - x0) - (nx * size + (nx - 1) * space)) / 2
-    sy = y0 + ((y1 - y0) - (ny * size + (ny - 1) * space)) / 2
+    sx = snap(x0 + ((x1 - x0) - (nx * size + (nx - 1) * space)) / 2)
+    sy = snap(y0 + ((y1 - y0) - (ny * size + (ny - 1) * space)) / 2)
     for i in range(nx):
         for j in range(ny):
             d.box(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
@@ -689,7 +689,8 @@ def power_stage(layout, labels=True):
     ground, ground_pins = ground_switch_cell(layout)
 
     # rails and buses
-    width = SELECTOR_WIDTH + switch_pins['width'] * 9 + ground_pins['width'] * 2 + 6.0
+    row = SELECTOR_WIDTH + switch_pins['width'] * 9 + ground_pins['width'] * 2 + 6.0
+    width = max(row, 2 * FLYING + 32.0)
     row_top = max(switch_pins['height'], ground_pins['height'], SELECTOR_HEIGHT)
     rail = rails(d, width, labels=False)
     bus = {}
