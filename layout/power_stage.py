@@ -1,9 +1,4 @@
-"""Power stage of anchor-ratio, drawn with klayout.db.
-
-Draws spice/power_stage.spice: the two 50 pF flying capacitors, nine
-bootstrapped switch cells, two ground switch cells and the vmax selector.
-Usage: python3 layout/power_stage.py OUT.gds [CELL]
-"""
+"""Power stage layout"""
 
 import sys
 
@@ -101,17 +96,6 @@ def via3(d, x0, y0, x1, y1):
     d.box(M3, x0, y0, x1, y1)
     d.box(M4, x0, y0, x1, y1)
     cuts(d, VIA3, 0.2, 0.2, x0, y0, x1, y1, 0.09)
-
-
-def stack(d, x, y, top):
-    """Vias from met1 up to met2, met3 or met4, centred on (x, y), 0.4 um square."""
-    h = 0.2
-    if top >= 2:
-        via1(d, x - h, y - h, x + h, y + h)
-    if top >= 3:
-        via2(d, x - h, y - h, x + h, y + h)
-    if top >= 4:
-        via3(d, x - h, y - h, x + h, y + h)
 
 
 def strap(d, strips, layer, y0, y1):

@@ -489,6 +489,14 @@ module controller_tb;
         return 1;
     endfunction
 
+    // Set a new code and mark where the steps toward it start
+    task automatic new_code(input logic [3:0] value, output int start, output int first);
+        detector_code = value;
+        b_seen = 0;
+        start = steps;
+        first = stepped_at.size();
+    endtask
+
     // Record any switch that closes
     bit closed_seen = 0;
     always @(sw) if (sw !== '0) closed_seen = 1;
@@ -516,15 +524,11 @@ module controller_tb;
         detector_code = 4'b0000;
         settle(120);
         check(model_ratio == THREE, "one step up to ratio 3");
-        detector_code = 4'b1111;
-        start = steps;
-        first = stepped_at.size();
+        new_code(4'b1111, start, first);
         settle(120);
         check(model_ratio == TWO_THIRDS && steps - start == 4 && one_step_a_strobe(first),
               "four steps down to ratio 2/3, one a strobe");
-        detector_code = 4'b0000;
-        start = steps;
-        first = stepped_at.size();
+        new_code(4'b0000, start, first);
         settle(120);
         check(model_ratio == THREE && steps - start == 4 && one_step_a_strobe(first),
               "four steps up to ratio 3, one a strobe");
@@ -532,10 +536,7 @@ module controller_tb;
 
         // Walk the ratio while transfers are skipped
         // Before this change the ratio stood still without transfers.
-        detector_code = 4'b1111;
-        b_seen = 0;
-        start = steps;
-        first = stepped_at.size();
+        new_code(4'b1111, start, first);
         windows = window_phases;
         cycles(80, 1);
         check(!b_seen && model_ratio == TWO_THIRDS && steps - start == 4
@@ -547,18 +548,13 @@ module controller_tb;
         // The code jumps from 2/3 to 3/2, and the ratio passes through ratio 1
         // with every switch open between each pair of phase A sets.
         cycles(20, 0);
-        detector_code = 4'b0011;
-        b_seen = 0;
-        start = steps;
-        first = stepped_at.size();
+        new_code(4'b0011, start, first);
         windows = fresh_phases;
         cycles(48, 1);
         check(!b_seen && model_ratio == THREE_HALVES && steps - start == 2
               && one_step_a_strobe(first), "two steps to ratio 3/2 in one skip");
         check(fresh_phases > windows, "S1 and S7 first when 3/2 is entered from phase A");
-        detector_code = 4'b1111;
-        start = steps;
-        first = stepped_at.size();
+        new_code(4'b1111, start, first);
         cycles(48, 1);
         check(!b_seen && model_ratio == TWO_THIRDS && steps - start == 2
               && one_step_a_strobe(first), "two steps back to ratio 2/3 in one skip");
