@@ -10,7 +10,7 @@ Vsupply supply 0 {vin}
 Iload vout 0 {iload}
 
 .ic v(vout)=1.8
-.tran 2n {iload < 5e-6 ? 170u : 40u} 0 {step_limit} uic
+.tran 2n {iload < 5e-6 ? 300u : 60u} 0 {step_limit} uic
 
 .control
 save v(vout) v(xdut.sw5) v(xdut.tap_rising0) v(xdut.tap_rising1) v(xdut.tap_rising2) v(xdut.tap_rising3)

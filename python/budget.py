@@ -16,8 +16,10 @@ class Figures:
     # Rout of each ratio in the slow-switching limit at 2 x 50 pF and 2 MHz, until the stage bench measures them
     rout: dict = field(default_factory=lambda: {"2/3": 2.2e3, "1": 5e3, "3/2": 5e3, "2": 5e3, "3": 20e3})
 
+    # bottom plate over flying capacitance, 368 fF over 50 pF in the drawn stage's extraction
+    bottom_plate_ratio: float = 0.0074
+
     # block targets of the design, until block benches replace them
-    bottom_plate_ratio: float = 0.015
     gate_energy: float = 1.5e-12
     control_power: float = 2e-6
     ladder_current: float = 0.15e-6

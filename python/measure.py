@@ -267,6 +267,8 @@ def parse(arguments):
     parser.add_argument("--last", type=float, default=20e-6, help="low_input window at the end, s")
     parser.add_argument("--span", type=float, default=20e-6, help="droop search after the step, s")
     parser.add_argument("--log", help="ngspice log for the CPU time a clock (default $SIGNOFF_DIR/run.log)")
+    parser.add_argument("--simulated", type=float,
+                        help="simulated time of a run with no waveform file, for the cost bench, s")
     return parser.parse_args(arguments)
 
 
@@ -285,8 +287,10 @@ def main(arguments=None):
             wave = read_waveform(path)
             figures = MEASURES[options.bench](wave, options)
             stop = wave.time[-1]
+        elif options.simulated is None:
+            raise MeasureError("the cost bench needs the run's simulated time (--simulated)")
         else:
-            stop = options.stop
+            stop = options.simulated
 
         # add the simulation cost from the run's log
         log = options.log

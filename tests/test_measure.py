@@ -201,17 +201,17 @@ def test_run_folder_without_log_fails(tmp_path):
 
 
 def test_cost_per_clock():
-    figures = measured("cost", None, "--log", os.path.join(CASES, "ngspice_run.log"), "--stop", "8e-6")
+    figures = measured("cost", None, "--log", os.path.join(CASES, "ngspice_run.log"), "--simulated", "8e-6")
     assert figures["cpu_s_per_clock"] == pytest.approx(24.5 / 16)
 
 
 def test_cost_of_cut_off_run_fails():
-    words = refused("cost", None, "--log", os.path.join(CASES, "ngspice_cut_off.log"), "--stop", "8e-6")
+    words = refused("cost", None, "--log", os.path.join(CASES, "ngspice_cut_off.log"), "--simulated", "8e-6")
     assert "no analysis time" in words
 
 
 def test_cost_of_missing_log_fails():
-    assert "file not found" in refused("cost", None, "--log", os.path.join(CASES, "absent.log"), "--stop", "8e-6")
+    assert "file not found" in refused("cost", None, "--log", os.path.join(CASES, "absent.log"), "--simulated", "8e-6")
 
 
 def test_run_folder_unset_fails():
@@ -232,3 +232,8 @@ def test_cases_match_generator(tmp_path):
     assert names == sorted(name for name in os.listdir(CASES) if name.endswith(".txt"))
     for name in names:
         assert filecmp.cmp(tmp_path / name, os.path.join(CASES, name), shallow=False), name
+
+
+def test_cost_without_simulated_time_fails():
+    words = refused("cost", None, "--log", os.path.join(CASES, "ngspice_run.log"))
+    assert "simulated time" in words

@@ -32,6 +32,31 @@ Every switch is a g5v0d10v5 NMOS in its own isolated p-well. The nine switches w
 
 The bootstrapped switches are one cell (`power_stage_switch` in `spice/power_stage.spice`): an nfet_g5v0d10v5 whose p-well is isolated by a deep n-well. The p-well is the body. It is tied to the source terminal while the switch is on and to ground while it is off, so the body never forward-biases against either terminal, whichever is higher. The deep n-well sits on the bootstrap capacitor's top plate, which is at or above vout. S7 and S9 are `power_stage_ground_switch`, with the p-well on ground and the deep n-well on vout.
 
+## Power stage layout
+The power stage is drawn by `layout/power_stage.py` with klayout.db, and `make layout` writes `build/layout/power_stage.gds`. The GDS is not committed. `make layout-plot` redraws the two plots below from it.
+
+![Power stage layout](doc/power_stage_layout.png)
+
+The eleven switches sit in one row at the bottom, after the vmax selector and its 22 um decoupling capacitor at the left end. Five met3 rails (sub, gnd, vout, vmax and hold) run through the bottom of every switch cell, so that cells placed side by side share them. Seven met3 buses run above the row (gnd, vout, vin, b1, b2, t1 and t2), and each switch reaches its two buses by met2 straps. The two flying capacitors are drawn alike, 158 um square, side by side above the buses, and each plate is joined to its bus by a 10 um met4 strap. The vout and gnd buses meet their rails at the right end of the row.
+
+| Cell | Placed | Size | Contents |
+|---|---|---|---|
+| power_stage_switch | 9 | 24 x 27 um | main switch (four fingers of 2.5 um) in a p-well isolated by a deep n-well on top, the three PMOS of the driver in the n-well ring, six substrate NMOS, the inverter under the rails, and the 16 um bootstrap capacitor over the p-well |
+| power_stage_ground_switch | 2 | 23 x 32 um | main switch (eight fingers of 5 um) in a p-well on a, the hold PMOS in the vout ring, the drivers above the rails |
+| power_stage | 1 | 348 x 233 um | the row, the buses, both flying capacitors and the vmax selector |
+
+![Bootstrapped switch cell](doc/power_stage_switch_layout.png)
+
+`signoff/power_stage.toml` (kind analog) judges the drawn stage alone. It runs the kit's KLayout DRC deck and Magic's full rules, matches Magic's extraction against `spice/power_stage.spice` with netgen, and runs the stage bench on the extracted netlist at every corner (row stage_node_min_drawn, ratio 2/3 at 3.5 V). Its planted fault, `tests/faults/s7_on_wrong_plate.patch`, straps S7 to the wrong bottom plate, which LVS catches. In `signoff/anchor_ratio.toml` the power stage has its layout key, so every bench of the converter simulates it extracted, with capacitance only. Its schematic no longer carries estimated wiring, bottom-plate or junction capacitors. The extraction (`signoff extract signoff/power_stage.toml power_stage`) gives:
+
+| Node | Extracted | Estimate in the schematic before |
+|---|---|---|
+| b1, b2 to the substrate | 368 fF each | 750 fF |
+| t1, t2 to the substrate | 49 fF, 61 fF | 100 fF |
+| t1 to b1, t2 to b2, beside the MIM | 2.12 pF each | none |
+| bootstrap top to the substrate, one switch | 24.9 fF | 30 fF (deep n-well) |
+| bootstrap top to the p-well, one switch | 35.4 fF | 23 fF |
+
 ## Results
 The figures below are from schematic netlists with estimated wiring and bottom-plate capacitance, since nothing is drawn yet, and none comes from the model or an extracted layout. Run A is the `.ci/run` of commit 2a8e0bb on a clean clone with an empty HOME (`signoff run signoff/anchor_ratio.toml`, eight runs at a time on eight cores, 43 minutes in all). Run R is `signoff sim signoff/anchor_ratio.toml ripple --corner C --at iload=1u` at each corner with the 170 us ripple deck that the sign-off now uses. In run A that deck was 120 us long, too short for four pulses at 1 uA at ss_cold and ff_hot. Rows that are not met are listed with their reasons in `signoff/pending`.
 
@@ -69,7 +94,7 @@ With the controller as logic the whole circuit took 1.3 to 2.2 s of CPU a clock 
 The efficiency figure counts the energy that the 4.7 nF output capacitor gains between the first and the last pulse edge of the window, because the 40 us deck does not settle. With it the typical figure agreed within 0.7 points between the deck's 10 ns step limit and 2.5 ns (68.3% and 67.6%, scratch copies of the efficiency deck on the netlists of commit fd4bce7).
 
 ## Running it
-You need the tools of the machine image on the PATH: ngspice, Yosys (with read_slang), Icarus Verilog and `signoff`, the project's sign-off tool, with the SKY130 kit under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
+You need the tools of the machine image on the PATH: ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen and `signoff`, the project's sign-off tool, with the SKY130 kit under $PDK_ROOT, and a Python with the klayout module ($PYTHON_EXE, or python3). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
 
 Set up and run the tests (the controller netlist is rebuilt first):
 
@@ -77,10 +102,12 @@ Set up and run the tests (the controller netlist is rebuilt first):
 python3 -m pip install numpy pytest && make controller && make test
 ```
 
-Run the sign-off, which simulates every bench at the typical, slow and fast corners:
+Draw the power stage, then run the sign-off, which simulates every bench at the typical, slow and fast corners and checks the drawn stage:
 
 ```
+make layout
 signoff run signoff/anchor_ratio.toml
+signoff run signoff/power_stage.toml
 ```
 
 `.ci/run` does both, and prints the open items and the CPU time of each bench run.
@@ -105,5 +132,6 @@ ngspice lowers the truncation tolerance of the whole circuit from 7 to 1 wheneve
 | benches/ | ngspice testbenches, one for each group of figures |
 | python/ | waveform measurements, the error budget and the controller's SPICE writer |
 | tests/ | known-answer tests of the measurements and the budget, and the controller's Icarus testbench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the klayout.db script of the power stage and its plotter |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review table and notes on design failures |
