@@ -278,20 +278,24 @@ Findings from the first whole-circuit runs, and one found since (R6).
        loses 57 mV of gate drive); efficiency at tt with the output
        capacitor's energy counted: 68.3% at the deck's 10 ns step limit and
        67.6% at 2.5 ns (scratch runs on the netlists of fd4bce7); rows
-       ``efficiency`` and ``efficiency_tt``.
+       ``efficiency`` and ``efficiency_tt``. Since the power stage is drawn,
+       the junctions come from its extraction as capacitors.
    * - R5
      - The typical 20 uA ripple at 3.5 V was 46.4 mV from about 140 pC a
        pulse in ratio 2/3.
      - Serious
-     - Not met. The stage bench prints ``pulse_charge_pc``: 114 to 146 pC at
-       the tops of ratios 2/3 to 2 at tt, 127 to 161 pC at ss_cold. The
+     - Not met. The stage bench prints ``pulse_charge_pc``: 118 to 149 pC at
+       the tops of ratios 2/3 to 2 at tt, 139 to 155 pC at ss_cold, on the
+       extracted stage (schematic: 114 to 146 pC and 127 to 161 pC). The
        3/2 pulse and ratio 3's output resistance both depend only on the
        series capacitance of C1 and C2, so smaller capacitors cannot meet
        115 pC and the 0.8 V headroom together
        (``doc/failures/pulse-charge.md``). The limit needs a change of
        the plan (ratio set, falling thresholds or phase B).
      - ``stage`` bench figure ``pulse_charge_pc``; rows ``ripple`` and
-       ``ripple_stretch``.
+       ``ripple_stretch``. With the trip fixed (R7) the ripple row misses at
+       ss_cold and 20 uA, where ratio 2/3 sometimes runs two pulses in a
+       row (``doc/failures/double-pulse-two-thirds.md``).
    * - R6
      - A bottom plate held at ground by its switch went below ground by the
        switch's share of a discharging string: -0.43 V at a change from
@@ -304,4 +308,23 @@ Findings from the first whole-circuit runs, and one found since (R6).
        (``doc/failures/string-current-excursions.md``).
      - Rows ``stage_node_min`` and ``reset_change_node_min``. The planted
        S7 fault of 5 ns no longer pulls a node below -0.3 V with these
-       switches; a second fault of 20 ns does.
+       switches; a second fault of 20 ns does. Both faults sit in the top
+       netlist since the stage is drawn, and are judged on the
+       reset_change_logic deck (row ``reset_change_node_min_logic``).
+   * - R7
+     - In the whole circuit the output sat between 1.84 V and 1.87 V at
+       3.5 V and 20 uA, though the comparator trips at 1.79 V on its own
+       bench, and with the stage extracted the typical 1 uA ramp reached a
+       1.917 V mean.
+     - Serious
+     - Numerical. The trapezoidal rule rang from one time point to the next
+       on the regulation divider's top plate, and the sampled tap, times
+       three, differed from the output by -50 mV to +35 mV from clock to
+       clock. The whole-circuit decks use Gear integration. The
+       efficiency, quiescent and stage decks, which average branch
+       currents, keep the trapezoidal rule
+       (``doc/failures/output-rides-high.md``).
+     - A copy of the ripple deck that saves the divider's nodes (tt, 3.5 V,
+       20 uA): tap error sigma 2.0 mV with Gear over 40 clocks. Rows
+       ``vout_mean_max``, ``ramp_start_peak`` and ``droop``, which were
+       not met before, are met.

@@ -47,51 +47,57 @@ The eleven switches sit in one row at the bottom, after the vmax selector and it
 
 ![Bootstrapped switch cell](doc/power_stage_switch_layout.png)
 
-`signoff/power_stage.toml` (kind analog) judges the drawn stage alone. It runs the kit's KLayout DRC deck and Magic's full rules, matches Magic's extraction against `spice/power_stage.spice` with netgen, and runs the stage bench on the extracted netlist at every corner (row stage_node_min_drawn, ratio 2/3 at 3.5 V). Its planted fault, `tests/faults/s7_on_wrong_plate.patch`, straps S7 to the wrong bottom plate, which LVS catches. In `signoff/anchor_ratio.toml` the power stage has its layout key, so every bench of the converter simulates it extracted, with capacitance only. Its schematic no longer carries estimated wiring, bottom-plate or junction capacitors. The extraction (`signoff extract signoff/power_stage.toml power_stage`) gives:
+`signoff/power_stage.toml` (kind analog) judges the drawn stage alone. It runs the kit's KLayout DRC deck and Magic's full rules, matches Magic's extraction against `spice/power_stage.spice` with netgen, and runs the stage bench on the extracted netlist at every corner (row stage_node_min_drawn, ratio 2/3 at 3.5 V). Its planted fault, `tests/faults/s7_on_wrong_plate.patch`, straps S7 to the wrong bottom plate, which LVS catches. In `signoff/anchor_ratio.toml` the power stage has its layout key, so every bench of the converter simulates it extracted, with capacitance only. Its schematic no longer carries estimated wiring, bottom-plate or junction capacitors. The extraction (`signoff extract signoff/power_stage.toml power_stage` on the layout of commit 1973745) gives:
 
 | Node | Extracted | Estimate in the schematic before |
 |---|---|---|
 | b1, b2 to the substrate | 368 fF each | 750 fF |
 | t1, t2 to the substrate | 49 fF, 61 fF | 100 fF |
 | t1 to b1, t2 to b2, beside the MIM | 2.12 pF each | none |
-| bootstrap top to the substrate, one switch | 24.9 fF | 30 fF (deep n-well) |
-| bootstrap top to the p-well, one switch | 35.4 fF | 23 fF |
+| bootstrap top to the substrate, switch S1 | 24.6 fF | 30 fF (deep n-well) |
+| bootstrap top to the p-well, switch S1, beside the MIM | 35.4 fF | 23 fF |
 
 ## Results
-The figures below are from schematic netlists with estimated wiring and bottom-plate capacitance, since nothing is drawn yet, and none comes from the model or an extracted layout. Run A is the `.ci/run` of commit 2a8e0bb on a clean clone with an empty HOME (`signoff run signoff/anchor_ratio.toml`, eight runs at a time on eight cores, 43 minutes in all). Run R is `signoff sim signoff/anchor_ratio.toml ripple --corner C --at iload=1u` at each corner with the 170 us ripple deck that the sign-off now uses. In run A that deck was 120 us long, too short for four pulses at 1 uA at ss_cold and ff_hot. Rows that are not met are listed with their reasons in `signoff/pending`.
+Every figure below simulates the power stage extracted from its layout (capacitance only), and every other block from its schematic. None comes from the model. All of them come from run C, the `.ci/run` of commit 1973745 on a clean clone with an empty HOME (`signoff run` of both configurations, eight runs at a time on eight cores), which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn stage. Rows that are not met are listed with their reasons in `signoff/pending`.
 
-| Row | Limit | Typical | Slow, cold | Fast, hot | Run |
-|---|---|---|---|---|---|
-| Output mean over the ramp, lowest (1 uA, 20 uA) | at least 1.69 V | 1.863 V, 1.818 V | 1.856 V, 1.819 V | 1.854 V, 1.828 V | A |
-| Output mean over the ramp, highest (1 uA, 20 uA) | at most 1.91 V | 1.903 V, 1.876 V | 1.906 V, 1.871 V | 1.900 V, 1.876 V | A |
-| Ratio at the end of the ramp (both loads) | ratio 3 | ratio 3 | ratio 3 | ratio 3 | A |
-| Output peak in the ramp's first 25 us, 1 uA (project row) | at most 1.85 V | 1.870 V (not met) | | | A |
-| Start-up at 3.5 V, 20 uA: settling time, peak | 100 us, 2.0 V | 50.1 us, 1.892 V | 43.1 us, 1.878 V | 51.4 us, 1.868 V | A |
-| Ripple at 3.5 V, 1 uA | at most 50 mV | 40.9 mV | 32.5 mV | 23.8 mV | R |
-| Ripple at 3.5 V, 20 uA | at most 50 mV | 31.7 mV | 46.3 mV | 21.1 mV | A |
-| Efficiency at 1.6 V, 20 uA (ratio 3/2) | at least 50% | 66.4% | 64.4% | 64.1% | A |
-| Output at 0.8 V input, 20 uA (ratio 3) | at least 1.69 V | | 1.772 V | 1.752 V | A |
-| Quiescent input current at 3.0 V | at most 5 uA | 2.67 uA | | | A |
-| Droop, 1 to 20 uA step at 1.2 V | at most 40 mV | -2.3 mV | 50.6 mV (not met) | 8.3 mV | A |
-| Stage, every case: lowest and highest flying node | -0.3 V to 5 V | -0.191 V, 4.50 V | -0.261 V, 4.71 V | -0.138 V, 4.77 V | A |
-| Stage, every case: well and substrate current | at most 100 nA | 0.21 nA, 24.7 nA | 1.8 nA, 24.5 nA | 1.0 nA, 24.8 nA | A |
-| Reset and ratio change, kit cells: nodes, final ratio | -0.3 V to 5 V, 3/2 | -0.122 V to 3.32 V, 3/2 | | | A |
-| Reset and ratio change, logic: nodes, final ratio | -0.3 V to 5 V, 3/2 | -0.118 V to 3.33 V, 3/2 | | | A |
-| Level shifter delay, vout 1.45 V to vmax 3.5 V | at most 20 ns | 3.4 ns | 3.6 ns | 3.1 ns | A |
-| Power-on reset release | 1.50 V to 1.65 V | 1.569 V | 1.569 V | 1.570 V | A |
-| Power-on reset input current | at most 100 nA | 17 nA | 12 nA | 23 nA | A |
-| Dead time | at most 50 ns | 24.0 ns | 44.5 ns | 14.6 ns | A |
-| Ordering step | at least 2.5 ns | 4.52 ns | 6.32 ns | 3.07 ns | A |
-| Range detector errors at vout 1.45 V | 0 | 0 | 0 | 0 | A |
-| Range hysteresis, 30 mismatch samples, smallest gap | above 0 mV | 53.4 mV | | | A |
-| Trip offset, output-referred, 30 mismatch samples | (stretch) | sigma 9.97 mV | | | A |
+| Row | Limit | Typical | Slow, cold | Fast, hot |
+|---|---|---|---|---|
+| Output mean over the ramp, lowest (1 uA, 20 uA) | at least 1.69 V | 1.813 V, 1.801 V | 1.804 V, 1.791 V | 1.841 V, 1.817 V |
+| Output mean over the ramp, highest (1 uA, 20 uA) | at most 1.91 V | 1.842 V, 1.827 V | 1.846 V, 1.813 V | 1.860 V, 1.847 V |
+| Ratio at the end of the ramp (both loads) | ratio 3 | ratio 3 | ratio 3 | ratio 3 |
+| Output peak in the ramp's first 25 us, 1 uA (project row) | at most 1.85 V | 1.849 V | | |
+| Start-up at 3.5 V, 20 uA: settling time, peak | 100 us, 2.0 V | 50.1 us, 1.850 V | 43.2 us, 1.843 V | 51.4 us, 1.866 V |
+| Ripple at 3.5 V, 1 uA | at most 50 mV | 36.9 mV | 34.6 mV | 28.4 mV |
+| Ripple at 3.5 V, 20 uA | at most 50 mV | 44.2 mV | 54.8 mV (not met) | 31.9 mV |
+| Efficiency at 1.6 V, 20 uA (ratio 3/2) | at least 50% | 65.9% | 66.5% | 65.7% |
+| Output at 0.8 V input, 20 uA (ratio 3) | at least 1.69 V | | 1.791 V | 1.764 V |
+| Quiescent input current at 3.0 V | at most 5 uA | 3.04 uA | | |
+| Droop, 1 to 20 uA step at 1.2 V | at most 40 mV | 19.5 mV | 28.7 mV | 18.1 mV |
+| Stage, every case: lowest and highest flying node | -0.3 V to 5 V | -0.288 V, 4.77 V | -0.259 V, 4.62 V | -0.236 V, 4.83 V |
+| Stage, every case: well and substrate current | at most 100 nA | 1.75 nA, 26.3 nA | 1.93 nA, 17.5 nA | 0.79 nA, 15.9 nA |
+| Stage alone, drawn configuration: lowest node, ratio 2/3 at 3.5 V | at least -0.3 V | -0.101 V | -0.099 V | -0.111 V |
+| Reset and ratio change, kit cells: nodes, final ratio | -0.3 V to 5 V, 3/2 | -0.117 V to 3.36 V, 3/2 | | |
+| Reset and ratio change, logic: nodes, final ratio | -0.3 V to 5 V, 3/2 | -0.098 V to 3.36 V, 3/2 | | |
+| Level shifter delay, vout 1.45 V to vmax 3.5 V | at most 20 ns | 3.4 ns | 3.6 ns | 3.1 ns |
+| Power-on reset release | 1.50 V to 1.65 V | 1.570 V | 1.569 V | 1.570 V |
+| Power-on reset input current | at most 100 nA | 17 nA | 12 nA | 23 nA |
+| Dead time | at most 50 ns | 23.9 ns | 44.5 ns | 14.5 ns |
+| Ordering step | at least 2.5 ns | 4.52 ns | 6.32 ns | 3.08 ns |
+| Range detector errors at vout 1.45 V | 0 | 0 | 0 | 0 |
+| Range hysteresis, 30 mismatch samples, smallest gap | above 0 mV | 53.4 mV | | |
+| Trip offset, output-referred, 30 mismatch samples | (stretch) | sigma 9.99 mV | | |
 
-The stage bench's ten cases put each ratio at both ends of its range and change the ratio once. The charge of one pulse at the top of each ratio is 114 pC (2/3), 119 pC (1), 146 pC (3/2) and 127 pC (2) at the typical corner and up to 163 pC at ss_cold, over the plan's 115 pC (`doc/failures/pulse-charge.md`). The output rides high at 1 uA: while pulses are skipped it steps up by as much as 22 mV near ratio changes, and the ramp's highest mean with three trip sigmas added is 1.936 V. At 1.2 V the output sits at 1.864 V before the load step at ss_cold, so the droop row measures its fall back to 1.813 V. At the typical corner the first pulse after the step came before the output fell below its mean over the 5 us before it, so that figure is negative.
+The stage bench's ten cases put each ratio at both ends of its range and change the ratio once. The charge of one pulse at the top of each ratio is 118 pC (2/3), 123 pC (1), 149 pC (3/2) and 130 pC (2) at the typical corner and up to 155 pC at ss_cold, over the plan's 115 pC (`doc/failures/pulse-charge.md`). At 3.5 V and 20 uA at ss_cold, ratio 2/3 sometimes runs a second pulse at the clock after the first, because the comparator decides before the charge of the resting phase A arrives (`doc/failures/double-pulse-two-thirds.md`).
+
+### Integration method
+The whole-circuit decks use Gear integration. With the trapezoidal rule the regulation divider's top plate rang from one time point to the next, and the sampled output differed from the real one by -50 mV to +35 mV from clock to clock, so the output rode 40 mV to 60 mV above its trip level (`doc/failures/output-rides-high.md`). The efficiency, quiescent and stage decks keep the trapezoidal rule, because they average branch currents, and the trapezoidal rule integrates a capacitor's current to exactly its charge. With Gear the stage deck's mean substrate current read up to 148 nA, and the typical efficiency 64.2%, against 65.9% with the trapezoidal rule (both on the extracted stage).
+
+The efficiency figure counts the energy that the 4.7 nF output capacitor gains between the first and the last pulse edge of the window, because the 40 us deck does not settle. With it the typical figure agreed within 0.7 points between the deck's 10 ns step limit and 2.5 ns (68.3% and 67.6%, scratch copies of the efficiency deck on the schematic netlists of commit fd4bce7).
 
 ### Simulation cost
-With the controller as logic the whole circuit took 1.3 to 2.2 s of CPU a clock with eight runs on eight cores (run A, every logic-form run), and 1.66 s in the reset_change_logic deck. With the kit cells at transistor level it took 5.5 to 6.3 s (efficiency, quiescent and reset_change decks). The sign-off part of run A took 37 minutes for the spec rows and 6 minutes for the planted faults. Each ramp run took 520 to 600 s of analysis time, the quiescent run 1364 s.
+In run C the whole circuit took 2.1 s to 3.1 s of CPU a clock with the controller as logic (2.34 s in the reset_change_logic deck), against the plan's 2 s, and 7.2 s to 9.0 s with the kit cells at transistor level. Gear integration costs more than the trapezoidal rule did: each ramp run took 846 s to 975 s of analysis time, against 520 s to 600 s in the last run with the trapezoidal rule on the schematic stage (the .ci/run of commit 2a8e0bb). The quiescent run took 1719 s, and each 300 us ripple run at 1 uA 1603 s to 1669 s.
 
-The efficiency figure counts the energy that the 4.7 nF output capacitor gains between the first and the last pulse edge of the window, because the 40 us deck does not settle. With it the typical figure agreed within 0.7 points between the deck's 10 ns step limit and 2.5 ns (68.3% and 67.6%, scratch copies of the efficiency deck on the netlists of commit fd4bce7).
+Run C took 63.7 minutes in all, over the 60 minutes that CI aims at: 53.7 minutes for the converter's rows, 9 minutes for its planted faults, and under a minute for the drawn stage. The sign-off starts the runs in the order of the locked rows, so the quiescent run, the longest, starts 25 minutes in and ends last.
 
 ## Running it
 You need the tools of the machine image on the PATH: ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen and `signoff`, the project's sign-off tool, with the SKY130 kit under $PDK_ROOT, and a Python with the klayout module ($PYTHON_EXE, or python3). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
