@@ -300,8 +300,6 @@ def switch_cell(layout, labels=False):
         extend_down(d, s, main - 0.3)
 
     # Run a up the left and b straight up to the top edge
-    # Via boxes are kept an even number of grid steps wide: cuts() centres its
-    # array, and an odd width puts every cut half a step off the grid.
     via1(d, 4.595, source_bar[1], strips[0][2], source_bar[3])
     strip_via(d, strips[0])
     a_pin = d.box(M2, 4.595, source_bar[1], strips[0][2], height)
