@@ -327,4 +327,4 @@ Findings from the first whole-circuit runs, and one found since (R6).
      - A copy of the ripple deck that saves the divider's nodes (tt, 3.5 V,
        20 uA): tap error sigma 2.0 mV with Gear over 40 clocks. Rows
        ``vout_mean_max``, ``ramp_start_peak`` and ``droop``, which were
-       not met before, are met.
+       not met before, are met in the ``.ci/run`` of commit 1973745.

@@ -17,4 +17,4 @@ The regulation comparator itself trips at 1.79 V on its own bench (trip deck, tt
 The trip deck was not affected, because it runs at reltol 1e-5 with its own small steps.
 
 ## Fix
-Both configurations set `method=gear` in their ngspice options. The efficiency, quiescent and stage decks set the trapezoidal rule again, because their figures average branch currents, which the trapezoidal rule integrates to exactly the charge on each capacitor. Under Gear the stage deck's mean substrate current read 148 nA at ff_hot in case 8, against 1.3 nA with the trapezoidal rule, and the typical efficiency read 64.2% against 65.9%.
+Both configurations set `method=gear` in their ngspice options. The efficiency, quiescent and stage decks set the trapezoidal rule again, because their figures average branch currents, which the trapezoidal rule integrates to exactly the charge on each capacitor. In run G, a whole sign-off with Gear in every deck (the tree of commit 72cf0d6 with Gear set in the configuration), the stage deck's mean substrate current read 148 nA at ff_hot in case 8 and the typical efficiency 64.2%. With the trapezoidal rule they are 1.3 nA (`signoff sim` of that case on the same tree) and 65.9% (run C, the `.ci/run` of commit 1973745).
