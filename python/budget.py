@@ -31,6 +31,10 @@ class Figures:
     bootstrapped_switch_charge: float = 0.125e-12
     ground_switch_charge: float = 0.126e-12
 
+    # clock_delay taps, design targets between the ff and ss figures of its bench
+    dead_time: float = 20e-9
+    order_step: float = 5e-9
+
     # reset draw from vout, por bench at tt (vout_draw_na, 252 nA at 2.0 V)
     reset_output_current: float = 0.25e-6
 
