@@ -20,6 +20,9 @@ PERIOD = 1 / budget.Figures().clock
 STAGE_INPUTS = {"2/3": 3.3, "1": 2.6, "3/2": 1.6, "2": 1.3, "3": 1.0}
 STAGE_OUTPUTS = [1.75, 1.85]
 
+# Idle stage runs: the output at the trip level and the input at which M vin equals it
+IDLE_OUTPUT = budget.Figures().trip_level
+
 # Control runs: the blocks at two inputs with the output held above the trip level
 CONTROL_INPUTS = [1.6, 3.0]
 CONTROL_OUTPUT = 1.85
@@ -68,7 +71,7 @@ Xstage vin vout 0 vmax hold sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 gsel_v
 
 .meas tran charge_in integ i(vin) from={window_start} to={stop}
 .meas tran charge_out integ i(vout) from={window_start} to={stop}
-.meas tran pulses_seen integ par('v(sw5) > {half} ? 1 : 0') from={window_start} to={stop}
+.meas tran closed_time integ par('v(sw5) > {half} ? 1 : 0') from={window_start} to={stop}
 .meas tran taps find par('(v(tap_rising0) > {half}) + (v(tap_rising1) > {half}) + (v(tap_rising2) > {half}) + (v(tap_rising3) > {half})') at={stop}
 .end
 """
@@ -154,10 +157,9 @@ def measure(text, name, folder):
     return float(match.group(1))
 
 
-def stage_run(settings, ratio, vout):
-    vin = STAGE_INPUTS[ratio]
+def stage_run(settings, ratio, vout, vin):
     vdd = float(settings["SIGNOFF_VDD"])
-    folder = os.path.join(settings["SIGNOFF_DIR"], f"stage_{ratio.replace('/', '_')}_{vout}")
+    folder = os.path.join(settings["SIGNOFF_DIR"], f"stage_{ratio.replace('/', '_')}_{vin}_{vout}")
     stop = 8e-6
     deck = STAGE_DECK.format(
         header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"],
@@ -166,10 +168,12 @@ def stage_run(settings, ratio, vout):
         vmax_start=max(vin, vout), stop=stop, window_start=stop - 4 * PERIOD, half=vout / 2,
         **thermometer(ratio, vout))
     text = simulate(folder, deck)
-    pulses = measure(text, "pulses_seen", folder) / (PERIOD / 2)
+    # S5 closes for most of every second half clock when a transfer runs every clock
+    share = measure(text, "closed_time", folder) / (4 * PERIOD)
     taps = measure(text, "taps", folder)
-    if round(taps) != model_fit.RATIOS.index(ratio) or not 3.5 < pulses < 4.5:
-        fail(f"ratio {ratio} at {vout} V ran {pulses:.2f} pulses in ratio index {taps:.0f} in its window")
+    if round(taps) != model_fit.RATIOS.index(ratio) or not 0.35 < share < 0.5:
+        fail(f"ratio {ratio} at {vin} V and {vout} V ran in ratio index {taps:.0f} with S5 closed "
+             f"{share:.2f} of its window")
     clocks = 4
     return vout, measure(text, "charge_out", folder) / clocks, -measure(text, "charge_in", folder) / clocks
 
@@ -214,7 +218,9 @@ def main():
             jobs[("control", vin)] = pool.submit(control_run, settings, vin)
         for ratio in model_fit.RATIOS:
             for vout in STAGE_OUTPUTS:
-                jobs[(ratio, vout)] = pool.submit(stage_run, settings, ratio, vout)
+                jobs[(ratio, vout)] = pool.submit(stage_run, settings, ratio, vout, STAGE_INPUTS[ratio])
+            idle_vin = round(IDLE_OUTPUT / budget.RATIO_VALUES[ratio], 4)
+            jobs[(ratio, "idle")] = pool.submit(stage_run, settings, ratio, IDLE_OUTPUT, idle_vin)
         results = {key: job.result() for key, job in jobs.items()}
 
     # Fit
@@ -223,12 +229,14 @@ def main():
     kc, drive_out, drive_in = [], [], []
     for ratio in model_fit.RATIOS:
         points = [results[(ratio, vout)] for vout in STAGE_OUTPUTS]
-        fitted = model_fit.fit_stage(ratio, STAGE_INPUTS[ratio], points, figures.flying_capacitance, plate_ratio)
+        idle = (round(IDLE_OUTPUT / budget.RATIO_VALUES[ratio], 4), *results[(ratio, "idle")])
+        fitted = model_fit.fit_stage(ratio, STAGE_INPUTS[ratio], points, idle, figures.flying_capacitance,
+                                     plate_ratio)
         kc.append(fitted[0])
         drive_out.append(fitted[1])
         drive_in.append(fitted[2])
         print(f"ratio {ratio}: Kc {fitted[0]:.3f}, drive {fitted[1] * 1e12:.3f} pC from vout and "
-              f"{fitted[2] * 1e12:.3f} pJ from vin a pulse")
+              f"{fitted[2] * 1e12:.3f} pC from vin a pulse")
     control = [results[("control", vin)] for vin in CONTROL_INPUTS]
     at_zero, slope = model_fit.fit_control([(vin, current_in) for vin, current_in, *_ in control])
     control_out = sum(current_out for _, _, current_out, _, _ in control) / len(control)
@@ -236,7 +244,7 @@ def main():
     values.update({
         "KC": kc,
         "DRIVE_CHARGE_OUT": drive_out,
-        "DRIVE_ENERGY_IN": drive_in,
+        "DRIVE_CHARGE_IN": drive_in,
         "BOTTOM_PLATE_RATIO": plate_ratio,
         "CONTROL_OUT": control_out,
         "CONTROL_IN_AT_ZERO": at_zero,

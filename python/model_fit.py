@@ -64,25 +64,20 @@ def bottom_plate_ratio(netlist, flying_capacitance):
     return sum(total.values()) / (2 * flying_capacitance)
 
 
-def fit_stage(ratio, vin, points, flying_capacitance, plate_ratio):
-    # points: (vout, output charge a clock, input charge a clock) at two output levels.
-    # The transfer charge is Ctot (M vin - vout) / Kc, so its slope against vout gives Kc and
-    # the rest of the output charge is drive drawn from vout.
-    (vout_low, out_low, in_low), (vout_high, out_high, in_high) = points
-    total = 2 * flying_capacitance
+def fit_stage(ratio, vin, points, idle, flying_capacitance, plate_ratio):
+    # points: (vout, output charge a clock, input charge a clock) at two output levels and the
+    # ratio's own input. The transfer charge is Ctot (M vin - vout) / Kc, so its slope against
+    # vout gives Kc. idle: (vin, vout, output charge, input charge) where M vin = vout, so that
+    # nothing is transferred and what flows is drive and bottom-plate charge alone.
+    (vout_low, out_low, _), (vout_high, out_high, _) = points
     slope = (out_low - out_high) / (vout_high - vout_low)
     if slope <= 0:
         raise FitError(f"ratio {ratio}: output charge does not fall as the output rises")
-    kc = total / slope
-    multiplier = budget.RATIO_VALUES[ratio]
-    drive_out = []
-    drive_in = []
-    for vout, charge_out, charge_in in points:
-        transfer = total * (multiplier * vin - vout) / kc
-        plate = plate_ratio * flying_capacitance * sum(s * s for s in budget.bottom_plate_swings(ratio, vin, vout))
-        drive_out.append(transfer - charge_out)
-        drive_in.append((charge_in - multiplier * transfer) * vin - plate)
-    return kc, sum(drive_out) / 2, sum(drive_in) / 2
+    kc = 2 * flying_capacitance / slope
+    idle_vin, idle_vout, idle_out, idle_in = idle
+    plate = plate_ratio * flying_capacitance * sum(
+        swing * swing for swing in budget.bottom_plate_swings(ratio, idle_vin, idle_vout))
+    return kc, -idle_out, idle_in - plate / idle_vin
 
 
 def fit_control(points):
@@ -123,12 +118,13 @@ def design_values(ladder_netlist, figures=budget.Figures()):
     kc = [budget.topology_constant(figures, ratio) for ratio in RATIOS]
     gate = [budget.gate_energy_estimate(figures, ratio, vout) for ratio in RATIOS]
     drive_out = [energy / vout if budget.VMAX_ON_VOUT[ratio] else 0.0 for ratio, energy in zip(RATIOS, gate)]
-    drive_in = [0.0 if budget.VMAX_ON_VOUT[ratio] else energy for ratio, energy in zip(RATIOS, gate)]
+    drive_in = [0.0 if budget.VMAX_ON_VOUT[ratio] else energy / budget.RATIO_TOPS[ratio]
+                for ratio, energy in zip(RATIOS, gate)]
     return {
         **common_values(figures),
         "KC": kc,
         "DRIVE_CHARGE_OUT": drive_out,
-        "DRIVE_ENERGY_IN": drive_in,
+        "DRIVE_CHARGE_IN": drive_in,
         "BOTTOM_PLATE_RATIO": figures.bottom_plate_ratio,
         "CONTROL_OUT": figures.control_power / vout + figures.reset_output_current,
         "CONTROL_IN_AT_ZERO": figures.reset_input_current,

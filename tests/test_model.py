@@ -35,7 +35,7 @@ def ideal(tmp_path_factory):
     # No switch resistance (Kc of the slow-switching limit), no bottom plate, no drive, no control
     with open(os.path.join(ROOT, "spice", "range_detector.spice")) as source:
         values = model_fit.design_values(source.read())
-    for name in ["DRIVE_CHARGE_OUT", "DRIVE_ENERGY_IN"]:
+    for name in ["DRIVE_CHARGE_OUT", "DRIVE_CHARGE_IN"]:
         values[name] = [0.0] * 5
     values.update(BOTTOM_PLATE_RATIO=0.0, CONTROL_OUT=0.0, CONTROL_IN_AT_ZERO=0.0, CONTROL_IN_SLOPE=0.0)
     return build(tmp_path_factory.mktemp("ideal"), values)
@@ -74,13 +74,12 @@ def test_ladder_missing_segment_fails():
 
 
 def test_stage_fit_known_answer():
-    # Kc 1.0 and 0.5 pC of drive from vout at 1.6 V in ratio 3/2, no bottom plate
+    # Kc 1.0 at 1.6 V in ratio 3/2; idle at 1.2 V with 0.5 pC of drive from vout and 0.2 pC from vin
     total = 100e-12
-    points = []
-    for vout in (1.75, 1.85):
-        transfer = total * (1.5 * 1.6 - vout) / 1.0
-        points.append((vout, transfer - 0.5e-12, 1.5 * transfer + 0.2e-12 / 1.6))
-    kc, drive_out, drive_in = model_fit.fit_stage("3/2", 1.6, points, 50e-12, 0.0)
+    points = [(vout, total * (1.5 * 1.6 - vout) - 0.5e-12, 0.0) for vout in (1.75, 1.85)]
+    plate = 0.01 * 50e-12 * (0.6 ** 2 + 1.2 ** 2)
+    idle = (1.2, 1.8, -0.5e-12, 0.2e-12 + plate / 1.2)
+    kc, drive_out, drive_in = model_fit.fit_stage("3/2", 1.6, points, idle, 50e-12, 0.01)
     assert kc == pytest.approx(1.0)
     assert drive_out == pytest.approx(0.5e-12)
     assert drive_in == pytest.approx(0.2e-12)

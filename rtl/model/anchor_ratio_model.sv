@@ -59,8 +59,8 @@ module anchor_ratio_model (
         index = ratio_index(tap_rising);
         charge = transfer_charge(index, vin, vout);
         vout += (charge - drive_charge_out(index)) / OUTPUT_CAPACITANCE;
-        input_charge += multiplier(index) * charge
-                        + (bottom_plate_energy(index, vin, vout) + drive_energy_in(index)) / vin;
+        input_charge += multiplier(index) * charge + bottom_plate_energy(index, vin, vout) / vin
+                        + drive_charge_in(index);
         pulses++;
     end
 

@@ -29,13 +29,13 @@ package converter_equations;
         endcase
     endfunction
 
-    function automatic real drive_energy_in(input int index);
+    function automatic real drive_charge_in(input int index);
         case (index)
-            0: return DRIVE_ENERGY_IN_0;
-            1: return DRIVE_ENERGY_IN_1;
-            2: return DRIVE_ENERGY_IN_2;
-            3: return DRIVE_ENERGY_IN_3;
-            default: return DRIVE_ENERGY_IN_4;
+            0: return DRIVE_CHARGE_IN_0;
+            1: return DRIVE_CHARGE_IN_1;
+            2: return DRIVE_CHARGE_IN_2;
+            3: return DRIVE_CHARGE_IN_3;
+            default: return DRIVE_CHARGE_IN_4;
         endcase
     endfunction
 
