@@ -19,7 +19,11 @@ KIT_VERILOG := $(KIT)/verilog
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_BUILD := build/layout
 
-.PHONY: controller layout layout-plot test test-python test-rtl test-gates clean
+SIGNOFF_DIR ?= build/signoff/anchor_ratio
+RUN ?=
+PLOTS ?= ramp startup efficiency
+
+.PHONY: controller layout layout-plot datasheet datasheet-plots test test-python test-rtl test-gates clean
 
 # Controller synthesis and SPICE netlist
 controller: spice/controller.spice $(CONTROLLER_LOGIC)
@@ -51,6 +55,16 @@ $(LAYOUT_BUILD)/power_stage.gds: layout/power_stage.py
 layout-plot: $(LAYOUT_BUILD)/power_stage.gds
 	$(LAYOUT_PYTHON) layout/plot.py $< doc/power_stage_layout.png
 	$(LAYOUT_PYTHON) layout/plot.py $< doc/power_stage_switch_layout.png power_stage_switch
+
+# Datasheet tables and plots from a finished sign-off run
+# RUN names the run as the datasheet cites it, for example RUN="run C".
+datasheet:
+	$(if $(strip $(RUN)),,$(error RUN must name the sign-off run, for example RUN="run C"))
+	$(PYTHON) python/datasheet.py "$(RUN)" --signoff-dir $(SIGNOFF_DIR)
+
+datasheet-plots:
+	$(if $(strip $(RUN)),,$(error RUN must name the sign-off run, for example RUN="run C"))
+	$(PYTHON) python/datasheet_plots.py "$(RUN)" $(PLOTS) --signoff-dir $(SIGNOFF_DIR) --out doc
 
 # Tests: measurements, budget, controller RTL and gates
 test: test-python test-rtl test-gates

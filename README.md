@@ -58,7 +58,7 @@ The eleven switches sit in one row at the bottom, after the vmax selector and it
 | bootstrap top to the p-well, switch S1, beside the MIM | 35.4 fF | 23 fF |
 
 ## Results
-Every figure below simulates the power stage extracted from its layout (capacitance only), and every other block from its schematic. None comes from the model. All of them come from run C, the `.ci/run` of commit 1973745 on a clean clone with an empty HOME (`signoff run` of both configurations, eight runs at a time on eight cores), which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn stage. Rows that are not met are listed with their reasons in `signoff/pending`.
+Every figure below simulates the power stage extracted from its layout (capacitance only), and every other block from its schematic. None comes from the model. All of them come from run C, the `.ci/run` of commit 1973745 on a clean clone with an empty HOME (`signoff run` of both configurations, eight runs at a time on eight cores), which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn stage. Rows that are not met are listed with their reasons in `signoff/pending`. `doc/datasheet.md` gives every row of the configuration at each corner, with its status and the source of each figure, generated from the same run.
 
 | Row | Limit | Typical | Slow, cold | Fast, hot |
 |---|---|---|---|---|
@@ -105,7 +105,7 @@ You need the tools of the machine image on the PATH: ngspice, Yosys (with read_s
 Set up and run the tests (the controller netlist is rebuilt first):
 
 ```
-python3 -m pip install numpy pytest && make controller && make test
+python3 -m pip install numpy pytest matplotlib && make controller && make test
 ```
 
 Draw the power stage, then run the sign-off, which simulates every bench at the typical, slow and fast corners and checks the drawn stage:
@@ -117,6 +117,14 @@ signoff run signoff/power_stage.toml
 ```
 
 `.ci/run` does both, and prints the open items and the CPU time of each bench run.
+
+Once a sign-off run has finished, write the datasheet's tables and plots from it, naming the run as the datasheet should cite it:
+
+```
+make datasheet datasheet-plots RUN="run C (commit 1973745)"
+```
+
+`SIGNOFF_DIR` points at another run's folder (default `build/signoff/anchor_ratio`), and `PLOTS` picks the plots (ramp, startup, efficiency). The efficiency plot needs the model bench's discharge curve and fails while that is missing.
 
 ### Two forms of the controller
 `make controller` writes the controller twice from the same Yosys netlist. `spice/controller.spice` holds its kit cells at transistor level. `build/controller/controller_logic.vvp` is the gate netlist compiled by Icarus with the kit's functional cell models, which `spice/controller_logic.spice` runs inside ngspice through d_cosim. Its inputs switch at half of 1.8 V, its flip-flops and outputs each add 0.3 ns, and its outputs drive vout's level with 0.5 ns edges. Its supply current is left out.
@@ -136,8 +144,8 @@ ngspice lowers the truncation tolerance of the whole circuit from 7 to 1 wheneve
 | spice/ | one subcircuit a file, and the top netlist anchor_ratio.spice |
 | rtl/ | the controller in SystemVerilog and its Yosys script |
 | benches/ | ngspice testbenches, one for each group of figures |
-| python/ | waveform measurements, the error budget and the controller's SPICE writer |
+| python/ | waveform measurements, the error budget, the controller's SPICE writer and the datasheet's tables and plots |
 | tests/ | known-answer tests of the measurements and the budget, and the controller's Icarus testbench |
 | layout/ | the klayout.db script of the power stage and its plotter |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table and notes on design failures |
+| doc/ | datasheet and its plots, design review table and notes on design failures |
