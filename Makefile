@@ -19,7 +19,7 @@ KIT_VERILOG := $(KIT)/verilog
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_BUILD := build/layout
 
-.PHONY: controller layout layout-plot test test-python test-rtl test-gates clean
+.PHONY: controller layout layout-plot test test-python test-rtl test-gates test-logic clean
 
 # Controller synthesis and SPICE netlist
 controller: spice/controller.spice $(CONTROLLER_LOGIC)
@@ -72,5 +72,10 @@ test-gates: $(CONTROLLER_GATES)
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	$(VVP) -n $(CONTROLLER_BUILD)/controller_gates_tb.vvp
 
+# Controller bench around the model and reset test, as the sign-off runs them
+# It is not part of make test, because the sign-off runs it as the logic bench.
+test-logic:
+	$(PYTHON) benches/logic.py
+
 clean:
-	rm -rf build/controller build/layout
+	rm -rf build/controller build/layout build/logic
