@@ -129,6 +129,28 @@ signoff run signoff/power_stage.toml
 
 ngspice lowers the truncation tolerance of the whole circuit from 7 to 1 whenever a deck holds an XSPICE device, which tripled the time points of the logic decks. The configuration sets `xtrtol=7`, because the bridges and d_cosim hold no analog state. While you design, `signoff sim signoff/anchor_ratio.toml BENCH --corner tt` runs one bench at one corner.
 
+## Logic bench
+The logic bench checks the controller's RTL inside the real-number model (`rtl/model/`, at its design values) and its reset behaviour in Icarus. `benches/logic.py` runs it for the sign-off as the command bench `logic`, at the typical corner only, because no corner bears on an RTL simulation. You can run it with `make test-logic`, which writes to `build/logic`, or with `signoff sim signoff/anchor_ratio.toml logic --corner tt`. `make test` leaves it out, because the sign-off runs it.
+
+`tests/logic/logic_tb.sv` drives the model's input and load and checks the outputs at every change of the switches, the comparator taps, the vmax legs, rst_n and the clock. An ideal charge solver in the testbench follows the plates t1, b1, t2 and b2 of the two 50 pF capacitors, with each closed switch a short to its rail or plate and the charge of every floating group of plates conserved.
+
+| Check | Rule |
+|---|---|
+| Switch table | the closed set lies within phase A or phase B of the present ratio, never mixing switches of phase A only and of phase B only |
+| Ratio change | in the half clock before it only switches of the old phase A, none at the change, then only switches of the old or the new phase A |
+| Ratio steps | one ratio at a time, and at least sixteen clocks apart once the switches have started |
+| Reset | every switch open while rst_n is low |
+| vmax legs | never both closed, the vin leg only in ratios 2/3 and 1 or in reset, the vout leg only in ratios 3/2, 2 and 3 |
+| Flying nodes | -0.3 V to 5 V before and after every switch change |
+| Output | 1.69 V to 1.91 V while the input holds still, after 40 us of settling |
+| Final ratio | the ratio that the thresholds give for the input, at the end of each ramp, step, steady case and restart |
+
+The input ramps between 3.5 V and 0.8 V at 18 mV/us and 3 mV/us, at loads of 20 uA, 1 uA and none. Steps across two to four ratios come just after a transfer at no load, so that the ratio walks while transfers are skipped. A transfer in a ratio that lags a step by several strobes would put the plates at up to the ratio times the input. Each ratio is then held at an input reached from above, and at its top reached from below, while the load steps between 20 uA, none and 1 uA. Resets come in phase A and phase B of every ratio, in the ladder window, 20 us into a skip, and in the half clock before each of the eight ratio changes. The testbench prints a line for each case and the first 20 failed checks, and ends with `failures = N`.
+
+`tests/logic/reset_tb.sv` runs 80 copies of `rtl/controller.sv` alone, with the clock taps delayed as in the model (20 ns and 25 ns). Each copy asserts its reset at its own point, first from power-up with every register unknown, then in four rounds at every half clock over 40 clocks after a release, each round at another offset within the half clock. Above and the code change while they run. One clock after each assertion the testbench counts the output bits that are not 0 or 1. The bench runs the same test on the gate netlist `build/controller/controller_gates.v` with the kit's functional models, and reports the sum of both counts as `reset_unknowns`.
+
+Commit e068c2e gives `failures = 6` and `reset_unknowns = 0` (`signoff sim` at tt). The six failed checks are b2 falling to -vin when a reset reloads ratio 3/2 with the capacitors left by ratio 1 or 2 (`doc/failures/reset-into-three-halves.md`). The planted logic fault `tests/faults/s6_s7_gates_swapped.patch` swaps the phase A gates of S6 and S7 in ratio 3/2. Applied by hand to a clean copy of that commit, it raises the count to 126. The sign-off cannot count that catch while the clean bench fails, so the fault stands in `signoff/pending`.
+
 ## Files
 
 | Folder | Contents |
@@ -137,7 +159,7 @@ ngspice lowers the truncation tolerance of the whole circuit from 7 to 1 wheneve
 | rtl/ | the controller in SystemVerilog and its Yosys script |
 | benches/ | ngspice testbenches, one for each group of figures |
 | python/ | waveform measurements, the error budget and the controller's SPICE writer |
-| tests/ | known-answer tests of the measurements and the budget, and the controller's Icarus testbench |
+| tests/ | known-answer tests of the measurements and the budget, the controller's Icarus testbench, the logic bench and reset test (tests/logic/), and the planted faults |
 | layout/ | the klayout.db script of the power stage and its plotter |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review table and notes on design failures |

@@ -50,6 +50,6 @@ With other orders the same changes leave the range. From ratio 1 with S3 and S4 
 Transfers keep their orders. After phase B of 3/2, S1 and S6 close before S7, because the capacitors hold vout - vin (down to -0.41 V). Phase A of ratio 1 closes S1 and S2 before S7 and S9. A change from phase B of ratio 1 into 3/2, which needed S7 first, no longer happens, because no transfer runs just before a change.
 
 ## Remaining hazards
-- The first phase A after reset closes S1 and S6 first in ratio 3/2, which suits capacitors that are empty or left by phase B of 3/2. Capacitors left at vout or vin by ratios 1 or 2 during a reset would put b2 at vin - 2 vout or -vin. That needs the input to cross a threshold while the output is below the release level, and it is not covered.
+- The first phase A after reset closes S1 and S6 first in ratio 3/2, which suits capacitors that are empty or left by phase B of 3/2. Capacitors left at vout or vin by ratios 1 or 2 during a reset would put b2 at vin - 2 vout or -vin. That needs the input to cross a threshold while the output is below the release level, and it is not covered. The logic bench finds two cases that need no such crossing (`reset-into-three-halves.md`).
 - At the falling clock that opens the change window, `skip` and the window decode change together. In the RTL run the phase A gates closed again for one update while opening (`make test-rtl` counts 2 such events, each with phase B open). In silicon the pulse is at most the difference between the clock-to-output delays of `skip` and `ring[3]` plus a gate.
 - The kit cells of this netlist were run at transistor level only in the reset_change deck (reset at 2.5 V, one change from ratio 1 to 3/2 at the typical corner), which ended in ratio 3/2 with every flying node between -0.122 V and 3.32 V (`.ci/run` of commit 2a8e0bb). The other decks run the same netlist as logic.
