@@ -23,7 +23,7 @@ SIGNOFF_DIR ?= build/signoff/anchor_ratio
 RUN ?=
 PLOTS ?= ramp startup efficiency
 
-.PHONY: controller layout layout-plot datasheet datasheet-plots test test-python test-rtl test-gates clean
+.PHONY: controller layout layout-plot datasheet datasheet-plots test test-python test-rtl test-gates test-logic clean
 
 # Controller synthesis and SPICE netlist
 controller: spice/controller.spice $(CONTROLLER_LOGIC)
@@ -86,5 +86,10 @@ test-gates: $(CONTROLLER_GATES)
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	$(VVP) -n $(CONTROLLER_BUILD)/controller_gates_tb.vvp
 
+# Controller bench around the model and reset test, as the sign-off runs them
+# It is not part of make test, because the sign-off runs it as the logic bench.
+test-logic:
+	$(PYTHON) benches/logic.py
+
 clean:
-	rm -rf build/controller build/layout
+	rm -rf build/controller build/layout build/logic
