@@ -253,7 +253,6 @@ def main():
         "THRESHOLD_FALLING": falling,
         "DEAD_NS": control[0][3] * 1e9,
         "ORDER_NS": control[0][4] * 1e9,
-        "VREF": figures.trip_level / 3,
     })
     print(f"bottom plate ratio {plate_ratio:.4f}, control {control_out * 1e6:.3f} uA from vout, "
           f"{at_zero * 1e6:.3f} uA + {slope * 1e6:.3f} uA/V from vin")

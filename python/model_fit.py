@@ -133,7 +133,6 @@ def design_values(ladder_netlist, figures=budget.Figures()):
         "THRESHOLD_FALLING": falling,
         "DEAD_NS": figures.dead_time * 1e9,
         "ORDER_NS": figures.order_step * 1e9,
-        "VREF": vref,
     }
 
 

@@ -137,6 +137,50 @@ make datasheet datasheet-plots RUN="run C (commit 1973745)"
 
 ngspice lowers the truncation tolerance of the whole circuit from 7 to 1 whenever a deck holds an XSPICE device, which tripled the time points of the logic decks. The configuration sets `xtrtol=7`, because the bridges and d_cosim hold no analog state. While you design, `signoff sim signoff/anchor_ratio.toml BENCH --corner tt` runs one bench at one corner.
 
+## Model
+The behavioural model is real-number SystemVerilog in `rtl/model/`. It runs the controller's own RTL (`rtl/controller.sv`) against models of the clock taps, the regulation comparator, the range detector and the power stage, so the ratio walk, the hysteresis and the pulse skipping are those of the design. `converter_equations.sv` holds the equations, and `anchor_ratio_model.sv` integrates the output node.
+
+| Quantity | Equation |
+|---|---|
+| Output resistance of ratio M | Rout = Kc / (Ctot fs), Ctot = 2 x 50 pF, fs = 2 MHz |
+| Charge of one transfer into the output | Q = (M vin - vout) / (Rout fs), less the ratio's drive charge from vout |
+| Charge from the input for that transfer | M Q + Ebp / vin + the ratio's drive charge from vin |
+| Bottom-plate energy a transfer | Ebp = alpha C (s1^2 + s2^2), with s1 and s2 the swings of b1 and b2 in that ratio |
+| Control overhead | a steady current from vout, and from vin a current linear in vin (the ladder) |
+| Output node | 4.7 nF, discharged by the load and the control current between clock edges |
+
+A transfer is counted when S5 closes for phase B, which it does in every ratio. The comparator trips at 3 x 0.6 V at each rising clock edge, and the range comparators read their falling or rising taps at each strobe.
+
+### Parameters from block runs
+`benches/model.py` is the sign-off's command bench `model`. At each corner it simulates the blocks through the netlists that the sign-off gives it (the power stage extracted, every other block from its schematic), fits the parameters, writes them to `model_parameters.svh` in its own run folder, compiles the model against that file and runs it. No parameter is typed in.
+
+| Parameter | Block run |
+|---|---|
+| Kc of each ratio | the power stage with its level shifters and the controller as logic, a transfer every clock, vout held at 1.75 V and 1.85 V at an input in the middle of the ratio's range; Kc is Ctot over the slope of the charge a clock against vout |
+| Drive charge from vout and from vin, each ratio | the same deck idle, with vout at 1.8 V and vin at 1.8 V / M, where nothing is transferred; the bottom-plate share is taken out of the input charge |
+| Bottom-plate ratio alpha | the extracted power stage, capacitance from b1 and b2 to the substrate and ground over 50 pF |
+| Control currents | startup, clock_delay, regulation, range_detector and the controller's kit cells with vout held at 1.85 V and vin at 1.6 V and 3.0 V, averaged over sixteen clocks |
+| Dead time and ordering step | the same control run |
+| Input thresholds | the ladder's segment lengths in the range detector's netlist, times the 0.6 V reference |
+
+The trip level (3 x 0.6 V), the capacitor sizes, the clock and the output capacitor are the design's values from `python/budget.py`. The controller's switching current into the stage's inputs is in neither block run, because the stage runs drive those inputs from the logic form and the control run holds the output above the trip level.
+
+### Model runs
+The model testbench `benches/model_tb.sv` runs two cases. The efficiency point holds the input at 1.6 V with a 20 uA load, releases reset with the output at 1.8 V, lets the ratio walk to 3/2 for 120 clocks and then counts 2048 clocks: the energy to the load plus the output capacitor's gain, over the energy from the input. The discharge runs a 0.1 F supercapacitor behind 10 ohm from 3.5 V at 20 uA. It lowers the supercapacitor by 10 mV a step, runs 1024 clocks at each step, and gives the step the time in which the mean input current of those clocks takes 10 mV of charge from 0.1 F, until the supercapacitor reaches 0.8 V or the output mean falls below 1.69 V. It writes `discharge.csv`. The linear regulator that it is compared with draws the load current alone and drops out at 1.9 V at its input.
+
+| Figure | tt |
+|---|---|
+| Model efficiency at 1.6 V, 20 uA | 63.45% |
+| Transistor efficiency at 1.6 V, 20 uA (run C) | 65.89% |
+| Agreement (goal: at most 3 points) | 2.44 points |
+| Run time over the linear regulator's (stretch row: at least 1.25) | 1.242 |
+
+These figures come from `signoff sim signoff/anchor_ratio.toml model --corner tt` on commit cf49597, in 4.3 minutes. The largest loss of the model at 1.6 V is the control current, 2.9 uA from vout in the control run at 1.6 V, which the converter pays at 1.5 times the input.
+
+The known-answer test `tests/test_model.py` sets an ideal stage (Kc of the slow-switching limit, no drive, no bottom plate and no control current) and checks that the model's efficiency is vout / (M vin) in each of the five ratios. It also checks the threshold and stage fits on small cases.
+
+The sign-off takes no goal and no stretch row as the target of a planted fault, and both model rows are stretch rows, so no [[fault]] entry can aim at the model. `make model-fault` stands in for one. It plants `tests/faults/reset_tail_wide.patch` in a copy of the project, runs the model bench there at tt, and compares its efficiency with the figure of the last sign-off run.
+
 ## Logic bench
 The logic bench checks the controller's RTL inside the real-number model (`rtl/model/`, at its design values) and its reset behaviour in Icarus. `benches/logic.py` runs it for the sign-off as the command bench `logic`, at the typical corner only, because no corner bears on an RTL simulation. You can run it with `make test-logic`, which writes to `build/logic`, or with `signoff sim signoff/anchor_ratio.toml logic --corner tt`. `make test` leaves it out, because the sign-off runs it.
 
