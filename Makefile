@@ -19,7 +19,7 @@ KIT_VERILOG := $(KIT)/verilog
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT_BUILD := build/layout
 
-.PHONY: controller layout layout-plot test test-python test-rtl test-gates clean
+.PHONY: controller layout layout-plot flow test test-python test-rtl test-gates clean
 
 # Controller synthesis and SPICE netlist
 controller: spice/controller.spice $(CONTROLLER_LOGIC)
@@ -52,6 +52,12 @@ layout-plot: $(LAYOUT_BUILD)/power_stage.gds
 	$(LAYOUT_PYTHON) layout/plot.py $< doc/power_stage_layout.png
 	$(LAYOUT_PYTHON) layout/plot.py $< doc/power_stage_switch_layout.png power_stage_switch
 
+# Controller through the stock OpenROAD flow
+# Prints route_violations, setup_slack_ns and hold_slack_ns. NUM_CORES
+# defaults to every core.
+flow:
+	flow/run.sh
+
 # Tests: measurements, budget, controller RTL and gates
 test: test-python test-rtl test-gates
 
@@ -73,4 +79,4 @@ test-gates: $(CONTROLLER_GATES)
 	$(VVP) -n $(CONTROLLER_BUILD)/controller_gates_tb.vvp
 
 clean:
-	rm -rf build/controller build/layout
+	rm -rf build/controller build/layout build/flow
