@@ -29,6 +29,6 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 # Clock tree on clk alone
 # Without -clk_nets the tree builder also takes every net that clk reaches
 # through the output gates and the ring, and built 86 clock buffers for 72
-# gates and flip-flops. repair_timing after global routing stops on ODB-0445 unless the
-# tree is built without non-default rules.
+# gates and flip-flops. repair_timing after global routing stops on ODB-0445
+# unless the tree is built without non-default rules.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none -clk_nets clk

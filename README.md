@@ -57,6 +57,42 @@ The eleven switches sit in one row at the bottom, after the vmax selector and it
 | bootstrap top to the substrate, switch S1 | 24.6 fF | 30 fF (deep n-well) |
 | bootstrap top to the p-well, switch S1, beside the MIM | 35.4 fF | 23 fF |
 
+## Controller place and route
+The controller is also taken from its RTL to a routed block by the stock OpenROAD-flow-scripts flow for sky130hd ($FLOW_HOME). The flow reads `rtl/controller.sv` with SYNTHESIS defined, so the two kit flip-flops of the rings are kept, and it synthesises the RTL itself rather than using the Yosys netlist of `make controller`. `flow/config.mk` holds the configuration and `flow/controller.sdc` the constraints. The routed block is 53 um square and holds 108 cells: the 72 gates and flip-flops from synthesis, 27 port buffers, 7 clock tree buffers and 2 dummy clock loads.
+
+Every register has exactly one clock. The divided and gated clocks are created on the clock pins of their registers, so the ring bits stay plain data wherever they enable a gate, and OpenSTA checks each such enable as a clock gating check.
+
+| Clock | Created on | Waveform | Registers |
+|---|---|---|---|
+| clk | port clk | 500 ns | ring[0] to ring[3], skip, ratio |
+| ring0, ring1, ring2 | clock pins of slow[0], slow[1], slow[2] | clk divided by four, rising at the edges that move ring[0], ring[1], ring[2] | slow |
+| start_clock | clock pin of running | clk through the start gate | running |
+| next_clock | clock pins of next_ratio | clk through the next-ratio gate | next_ratio |
+
+| Port | Constraint |
+|---|---|
+| above | 0 ns to 200 ns after the rising clock |
+| code[3:0] | 0 ns to 200 ns after the falling clock, with the hold check one clock earlier, because next_ratio is not clocked at the strobe |
+| clk_dead, clk_order | 10 ns to 50 ns after both clock edges |
+| rst_n | not timed, because the power-on reset releases at any time |
+| every output | settled within 40 ns of the clock edge that changes it, against a dead time of 44.5 ns at ss_cold (run C) |
+
+Run the flow and print its figures with:
+
+```
+make flow
+```
+
+`flow/run.sh` runs the flow in build/flow/ from an empty folder, with the detailed router's seed fixed and NUM_CORES cores (all of them unless you set it). It then loads the routed design into OpenROAD once for each corner, with the parasitics that the flow extracted and a 5% derate (0.95 early, 1.05 late), and prints three figures, which the bench `flow` of `signoff/anchor_ratio.toml` judges:
+
+| Figure | Meaning | Limit | Result |
+|---|---|---|---|
+| route_violations | violations in the detailed router's report of the final route | 0 | 0 |
+| setup_slack_ns | worst setup slack with sky130_fd_sc_hd__ss_n40C_1v44 | at least 0 | 30.005 ns, slow[1] to sw[7] |
+| hold_slack_ns | worst hold slack with sky130_fd_sc_hd__ff_n40C_1v95 | at least 0 | 0.243 ns, clock gating check of ring[1] at the start gate |
+
+The results come from `signoff sim signoff/anchor_ratio.toml flow --corner tt` on commit 900f85a with NUM_CORES=4, which took 80 s. The slow Liberty is the corner nearest the 1.45 V at which the power-on reset releases the controller, at -40 C. Of the two fast Liberty files that cover 1.91 V, ff_n40C_1v95 gives the smaller hold slack (ff_100C_1v95 gives 0.255 ns on the same routed block). The flow's `make lvs` is not used, because it fails as installed.
+
 ## Results
 Every figure below simulates the power stage extracted from its layout (capacitance only), and every other block from its schematic. None comes from the model. All of them come from run C, the `.ci/run` of commit 1973745 on a clean clone with an empty HOME (`signoff run` of both configurations, eight runs at a time on eight cores), which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn stage. Rows that are not met are listed with their reasons in `signoff/pending`.
 
@@ -100,7 +136,7 @@ In run C the whole circuit took 2.1 s to 3.1 s of CPU a clock with the controlle
 Run C took 63.7 minutes in all, over the 60 minutes that CI aims at: 53.7 minutes for the converter's rows, 9 minutes for its planted faults, and under a minute for the drawn stage. The sign-off starts the runs in the order of the locked rows, so the quiescent run, the longest, starts 25 minutes in and ends last.
 
 ## Running it
-You need the tools of the machine image on the PATH: ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen and `signoff`, the project's sign-off tool, with the SKY130 kit under $PDK_ROOT, and a Python with the klayout module ($PYTHON_EXE, or python3). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
+You need the tools of the machine image on the PATH: ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, OpenROAD (with the flow under $FLOW_HOME) and `signoff`, the project's sign-off tool, with the SKY130 kit under $PDK_ROOT, and a Python with the klayout module ($PYTHON_EXE, or python3). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
 
 Set up and run the tests (the controller netlist is rebuilt first):
 
@@ -135,6 +171,7 @@ ngspice lowers the truncation tolerance of the whole circuit from 7 to 1 wheneve
 |---|---|
 | spice/ | one subcircuit a file, and the top netlist anchor_ratio.spice |
 | rtl/ | the controller in SystemVerilog and its Yosys script |
+| flow/ | the OpenROAD configuration and constraints of the controller, and the script that runs the flow |
 | benches/ | ngspice testbenches, one for each group of figures |
 | python/ | waveform measurements, the error budget and the controller's SPICE writer |
 | tests/ | known-answer tests of the measurements and the budget, and the controller's Icarus testbench |
