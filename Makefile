@@ -23,7 +23,7 @@ SIGNOFF_DIR ?= build/signoff/anchor_ratio
 RUN ?=
 PLOTS ?= ramp startup efficiency
 
-.PHONY: controller layout layout-plot datasheet datasheet-plots test test-python test-rtl test-gates test-logic clean
+.PHONY: controller layout layout-plot flow datasheet datasheet-plots model-fault test test-python test-rtl test-gates test-logic clean
 
 # Controller synthesis and SPICE netlist
 controller: spice/controller.spice $(CONTROLLER_LOGIC)
@@ -66,6 +66,12 @@ datasheet-plots:
 	$(if $(strip $(RUN)),,$(error RUN must name the sign-off run, for example RUN="run C"))
 	$(PYTHON) python/datasheet_plots.py "$(RUN)" $(PLOTS) --signoff-dir $(SIGNOFF_DIR) --out doc
 
+# Controller through the stock OpenROAD flow
+# Prints route_violations, setup_slack_ns and hold_slack_ns. NUM_CORES
+# defaults to every core.
+flow:
+	flow/run.sh
+
 # Tests: measurements, budget, controller RTL and gates
 test: test-python test-rtl test-gates
 
@@ -86,10 +92,16 @@ test-gates: $(CONTROLLER_GATES)
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	$(VVP) -n $(CONTROLLER_BUILD)/controller_gates_tb.vvp
 
+# Model fault, planted in a copy
+# The sign-off takes no fault aimed at a model figure, so this stands in. It
+# compares with the model figure of the sign-off run in SIGNOFF_DIR.
+model-fault:
+	$(PYTHON) benches/model_fault.py tests/faults/reset_tail_wide.patch $(SIGNOFF_DIR)
+
 # Controller bench around the model and reset test, as the sign-off runs them
 # It is not part of make test, because the sign-off runs it as the logic bench.
 test-logic:
 	$(PYTHON) benches/logic.py
 
 clean:
-	rm -rf build/controller build/layout build/logic
+	rm -rf build/controller build/layout build/logic build/flow build/model build/model_fault
