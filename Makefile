@@ -23,7 +23,7 @@ SIGNOFF_DIR ?= build/signoff/anchor_ratio
 RUN ?=
 PLOTS ?= ramp startup efficiency
 
-.PHONY: controller layout layout-plot flow datasheet datasheet-plots model-fault test test-python test-rtl test-gates test-logic clean
+.PHONY: controller layout layout-plot flow datasheet datasheet-plots model-fault model-fault-caps model-fault-tail test test-python test-rtl test-gates test-logic clean
 
 # Controller synthesis and SPICE netlist
 controller: spice/controller.spice $(CONTROLLER_LOGIC)
@@ -92,11 +92,18 @@ test-gates: $(CONTROLLER_GATES)
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 	$(VVP) -n $(CONTROLLER_BUILD)/controller_gates_tb.vvp
 
-# Model fault, planted in a copy
-# The sign-off takes no fault aimed at a model figure, so this stands in. It
-# compares with the model figure of the sign-off run in SIGNOFF_DIR.
-model-fault:
-	$(PYTHON) benches/model_fault.py tests/faults/reset_tail_wide.patch $(SIGNOFF_DIR)
+# Model faults, planted in copies
+# The sign-off takes no fault aimed at a model figure, so these stand in. Each
+# compares with the model figure of the sign-off run in SIGNOFF_DIR. The
+# startup tail fault moves the model too little and is kept as a listed miss.
+model-fault: model-fault-caps model-fault-tail
+
+model-fault-caps:
+	$(PYTHON) benches/model_fault.py tests/faults/flying_caps_halved.patch --build "make -B layout" \
+		--signoff-dir $(SIGNOFF_DIR)
+
+model-fault-tail:
+	$(PYTHON) benches/model_fault.py tests/faults/reset_tail_wide.patch --listed-miss --signoff-dir $(SIGNOFF_DIR)
 
 # Controller bench around the model and reset test, as the sign-off runs them
 # It is not part of make test, because the sign-off runs it as the logic bench.

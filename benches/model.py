@@ -27,7 +27,12 @@ IDLE_OUTPUT = budget.Figures().trip_level
 CONTROL_INPUTS = [1.6, 3.0]
 CONTROL_OUTPUT = 1.85
 
+# The sign-off's own ngspice settings, with which the kit's models load at every corner
 SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
 set xtrtol=7
 """
 

@@ -328,3 +328,17 @@ Findings from the first whole-circuit runs, and one found since (R6).
        20 uA): tap error sigma 2.0 mV with Gear over 40 clocks. Rows
        ``vout_mean_max``, ``ramp_start_peak`` and ``droop``, which were
        not met before, are met in the ``.ci/run`` of commit 1973745.
+   * - R8
+     - After a reset in ratio 1 or 2 whose first code asks for ratio 3/2,
+       both capacitors still hold the input, and the first phase A closes
+       S1 and S6 before S7, the order for capacitors left by phase B of
+       3/2. b2 falls to -vin (-2.10 V at 2.10 V input, logic bench at tt).
+     - Serious
+     - Not fixed. Neither order of 3/2's phase A suits every charge that a
+       reset can leave, so the fix needs both a flag that tells the first
+       start from a start after a transfer, and a resting phase A of
+       ratio 1 while the walk after reset passes it, which sets both
+       capacitors to the input from the input alone. It takes the
+       controller over its 60 cells, so it is a change of the plan
+       (``doc/failures/reset-into-three-halves.md``).
+     - Row ``logic_failures`` (6 failed checks, in ``signoff/pending``).

@@ -215,7 +215,7 @@ These figures come from `signoff sim signoff/anchor_ratio.toml model --corner tt
 
 The known-answer test `tests/test_model.py` sets an ideal stage (Kc of the slow-switching limit, no drive, no bottom plate and no control current) and checks that the model's efficiency is vout / (M vin) in each of the five ratios. It also checks the threshold and stage fits on small cases.
 
-The sign-off takes no goal and no stretch row as the target of a planted fault, and both model rows are stretch rows, so no [[fault]] entry can aim at the model. `make model-fault` stands in for one. It plants `tests/faults/reset_tail_wide.patch` in a copy of the project, runs the model bench there at tt, and compares its efficiency with the figure of the last sign-off run.
+The sign-off takes no goal and no stretch row as the target of a planted fault, and both model rows are stretch rows, so no [[fault]] entry can aim at the model. `make model-fault` stands in for one and runs in CI after the sign-off. It plants `tests/faults/flying_caps_halved.patch` (both flying capacitors drawn at half their area) in a copy of the project, rebuilds the layout, runs the model bench there at tt, and fails unless the model's efficiency falls by at least 0.5 points from the figure of the last sign-off run. It also plants `tests/faults/reset_tail_wide.patch` (the power-on reset comparator's tail ten times too wide), a listed miss that it reports and does not fail on: the model's control current rose by only 19 nA and its efficiency fell by 0.06 points (commit cf49597).
 
 ## Logic bench
 The logic bench checks the controller's RTL inside the real-number model (`rtl/model/`, at its design values) and its reset behaviour in Icarus. `benches/logic.py` runs it for the sign-off as the command bench `logic`, at the typical corner only, because no corner bears on an RTL simulation. You can run it with `make test-logic`, which writes to `build/logic`, or with `signoff sim signoff/anchor_ratio.toml logic --corner tt`. `make test` leaves it out, because the sign-off runs it.

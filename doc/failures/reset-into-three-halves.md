@@ -17,4 +17,6 @@ Phase A of ratios 1 and 2 leaves each capacitor at vin with its bottom plate on 
 The note `ratio-walk.md` lists this hazard for an input that crosses a threshold during the reset. The cases above need no such crossing.
 
 ## Fix
-Not made. The controller's registers do not tell which phase last charged the capacitors. A reset in phase B of 3/2 leaves them at vout - vin, where S1 and S7 first put t2 at vout - vin (-0.41 V at 2.21 V), so neither fixed order suits every reset. A flag that reset does not clear, set by a phase B of 3/2 and cleared by any other phase A, could let the first start pick the order. It has not been tried. The row logic_failures stays in `signoff/pending` with this figure.
+Not made. A reset can also come in phase B of 3/2, which leaves each capacitor at vout - vin, where closing S1 and S7 first puts t2 at vout - vin (-0.41 V at 2.21 V). So neither fixed order of 3/2's phase A suits every charge that a reset can leave, and the controller's registers do not tell which phase last charged the capacitors.
+
+Phase A of ratio 1 closes the top plates first and then ties both bottom plates to ground. That order is safe from either charge, and it draws only from the input, so it does not lift a charged output as ratio 2/3's phase A would. A fix would therefore close ratio 1's phase A for one clock while the walk after reset passes ratio 1, which leaves both capacitors at the input, and add a register that reset clears and the first transfer sets, so that the first phase A of 3/2 closes S1 and S7 first and later ones S1 and S6 first. Both parts add kit cells to a controller that already has the plan's 60, so the fix is a change of the plan. It has not been simulated. The row logic_failures stays in `signoff/pending` with this figure.
