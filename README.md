@@ -204,18 +204,18 @@ The trip level (3 x 0.6 V), the capacitor sizes, the clock and the output capaci
 ### Model runs
 The model testbench `benches/model_tb.sv` runs two cases. The efficiency point holds the input at 1.6 V with a 20 uA load, releases reset with the output at 1.8 V, lets the ratio walk to 3/2 for 120 clocks and then counts 2048 clocks: the energy to the load plus the output capacitor's gain, over the energy from the input. The discharge runs a 0.1 F supercapacitor behind 10 ohm from 3.5 V at 20 uA. It lowers the supercapacitor by 10 mV a step, runs 1024 clocks at each step, and gives the step the time in which the mean input current of those clocks takes 10 mV of charge from 0.1 F, until the supercapacitor reaches 0.8 V or the output mean falls below 1.69 V. It writes `discharge.csv`. The linear regulator that it is compared with draws the load current alone and drops out at 1.9 V at its input.
 
-| Figure | tt |
-|---|---|
-| Model efficiency at 1.6 V, 20 uA | 63.45% |
-| Transistor efficiency at 1.6 V, 20 uA (run C) | 65.89% |
-| Agreement (goal: at most 3 points) | 2.44 points |
-| Run time over the linear regulator's (stretch row: at least 1.25) | 1.242 |
+| Figure | tt | ss_cold |
+|---|---|---|
+| Model efficiency at 1.6 V, 20 uA | 64.51% | 66.59% |
+| Transistor efficiency at 1.6 V, 20 uA (run C) | 65.89% | 66.49% |
+| Agreement at tt (goal: at most 3 points) | 1.38 points | |
+| Run time over the linear regulator's (stretch row: at least 1.25) | 1.262 | 1.307 |
 
-These figures come from `signoff sim signoff/anchor_ratio.toml model --corner tt` on commit cf49597, in 4.3 minutes. The largest loss of the model at 1.6 V is the control current, 2.9 uA from vout in the control run at 1.6 V, which the converter pays at 1.5 times the input.
+These figures come from `signoff sim signoff/anchor_ratio.toml model` at tt and at ss_cold on commit fdd5bf6, about 5 minutes each with two ngspice runs at a time. The largest loss of the model at 1.6 V is the control current, 2.3 uA from vout at tt, which the converter pays at 1.5 times the input.
 
 The known-answer test `tests/test_model.py` sets an ideal stage (Kc of the slow-switching limit, no drive, no bottom plate and no control current) and checks that the model's efficiency is vout / (M vin) in each of the five ratios. It also checks the threshold and stage fits on small cases.
 
-The sign-off takes no goal and no stretch row as the target of a planted fault, and both model rows are stretch rows, so no [[fault]] entry can aim at the model. `make model-fault` stands in for one and runs in CI after the sign-off. It plants `tests/faults/flying_caps_halved.patch` (both flying capacitors drawn at half their area) in a copy of the project, rebuilds the layout, runs the model bench there at tt, and fails unless the model's efficiency falls by at least 0.5 points from the figure of the last sign-off run. It also plants `tests/faults/reset_tail_wide.patch` (the power-on reset comparator's tail ten times too wide), a listed miss that it reports and does not fail on: the model's control current rose by only 19 nA and its efficiency fell by 0.06 points (commit cf49597).
+The sign-off takes no goal and no stretch row as the target of a planted fault, and both model rows are stretch rows, so no [[fault]] entry can aim at the model. `make model-fault` stands in for one and runs in CI after the sign-off. It plants `tests/faults/flying_caps_halved.patch` (both flying capacitors drawn at half their area) in a copy of the project, rebuilds the layout, runs the model bench there at tt, and fails unless the model's efficiency falls by at least 0.5 points from the figure of the last sign-off run. It also plants `tests/faults/reset_tail_wide.patch` (the power-on reset comparator's tail ten times too wide), a listed miss that it reports and does not fail on: the model's control current rose by only 19 nA and its efficiency fell by 0.06 points (commit cf49597, before the model bench took the sign-off's ngspice settings).
 
 ## Logic bench
 The logic bench checks the controller's RTL inside the real-number model (`rtl/model/`, at its design values) and its reset behaviour in Icarus. `benches/logic.py` runs it for the sign-off as the command bench `logic`, at the typical corner only, because no corner bears on an RTL simulation. You can run it with `make test-logic`, which writes to `build/logic`, or with `signoff sim signoff/anchor_ratio.toml logic --corner tt`. `make test` leaves it out, because the sign-off runs it.
