@@ -330,15 +330,18 @@ Findings from the first whole-circuit runs, and one found since (R6).
        not met before, are met in the ``.ci/run`` of commit 1973745.
    * - R8
      - After a reset in ratio 1 or 2 whose first code asks for ratio 3/2,
-       both capacitors still hold the input, and the first phase A closes
-       S1 and S6 before S7, the order for capacitors left by phase B of
-       3/2. b2 falls to -vin (-2.10 V at 2.10 V input, logic bench at tt).
+       both capacitors still hold the input or the output, and the first
+       phase A closed S1 and S6 before S7, the order for capacitors left by
+       phase B of 3/2. b2 fell to -vin (-2.10 V at 2.10 V input, logic
+       bench at tt, 6 failed checks).
      - Serious
-     - Not fixed. Neither order of 3/2's phase A suits every charge that a
-       reset can leave, so the fix needs both a flag that tells the first
-       start from a start after a transfer, and a resting phase A of
-       ratio 1 while the walk after reset passes it, which sets both
-       capacitors to the input from the input alone. It takes the
-       controller over its 60 cells, so it is a change of the plan
-       (``doc/failures/reset-into-three-halves.md``).
-     - Row ``logic_failures`` (6 failed checks, in ``signoff/pending``).
+     - The phase gates take running as it stood at the last falling clock,
+       so the first start's phase A follows no transfer and closes S1 and
+       S7 first, as after a ratio change. One flip-flop, which takes the
+       controller to 61 kit cells against the plan's 60
+       (``doc/failures/reset-into-three-halves.md``). A reset in phase B of
+       3/2 at the top of its range still leaves t2 at vout - vin (down to
+       -0.41 V) at the next start in 3/2.
+     - Row ``logic_failures`` (0 failed checks); ``make test-rtl`` and
+       ``make test-gates`` (S1 and S7 first at the first start in 3/2 after
+       a reset during a transfer in ratio 1).

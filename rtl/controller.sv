@@ -115,9 +115,17 @@ module controller (
     // Phase A is closed by the clock after a transfer, and held by skip while
     // transfers are skipped. The window opens every switch for the half
     // clock before the ratio change and recloses phase A in order after it.
+    // go and hold take running as of the last falling clock, so the first
+    // start's phase A follows no transfer and closes in the order for
+    // capacitors left by a phase A, which is what a reset keeps on them.
+    logic running_low;
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) running_low <= 1'b0;
+        else        running_low <= running;
+
     logic hold, go, a_late, b_early, b_late, gap;
-    assign hold    = running & skip & ~window;
-    assign go      = running & ~skip & ~window;
+    assign hold    = running_low & skip & ~window;
+    assign go      = running_low & ~skip & ~window;
     assign sw[1]   = hold | (running & clk & clk_dead);
     assign a_late  = hold | (running & clk & clk_order);
     assign b_early = go & ~clk & ~clk_dead;
@@ -169,9 +177,10 @@ module controller (
 
     // Order phase A of ratio 3/2
     // Phase B of 3/2 leaves each capacitor at vout - vin, down to -0.41 V,
-    // so after a transfer S7 waits for S1 and S6. After a ratio change the
-    // capacitors hold a phase A charge, and S1 and S7 close first, so that
-    // S6 only joins two plates that are already tied to the rails.
+    // so after a transfer S7 waits for S1 and S6. After a ratio change, and
+    // at the first start after reset, the capacitors hold a phase A charge,
+    // and S1 and S7 close first, so that S6 only joins two plates that are
+    // already tied to the rails.
     logic s6_gate, s7_gate;
     assign s6_gate = go ? sw[1] : a_late;
     assign s7_gate = go ? a_late : sw[1];

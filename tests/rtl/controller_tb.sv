@@ -180,7 +180,7 @@ module controller_tb;
     // Advance the reference model at a rising clock
     // The ratio follows the next ratio at every rising clock. Phase A closes
     // by the clock after a transfer, at the first start and at the ratio
-    // change, which uses the order for capacitors left by phase A.
+    // change. The last two use the order for capacitors left by phase A.
     task automatic model_rise();
         bit started;
         if (model_running && model_next != model_ratio) begin
@@ -195,7 +195,7 @@ module controller_tb;
         started = !model_running && model_may_start(model_position) && !model_skip;
         if (started) model_running = 1;
         model_opening = model_running && (model_transfer || started || model_window);
-        model_fresh = model_opening && model_window;
+        model_fresh = model_opening && (model_window || started);
     endtask
 
     // Advance the reference model at a falling clock
@@ -646,7 +646,7 @@ module controller_tb;
         start = fresh_phases;
         reset_and_release(2);
         load(4'b1111, 4'b0011, "load after ratio 1");
-        check(fresh_phases == start, "S1 and S6 first at the first start in ratio 3/2");
+        check(fresh_phases == start + 1, "S1 and S7 first at the first start in ratio 3/2");
         report("reset during a transfer, load into 3/2");
 
         // Reset in phase A while transfers are held off

@@ -6,7 +6,7 @@ anchor-ratio is a SKY130 switched-capacitor converter that holds a 1.8 V always-
  vin ──┬──────────────┬───────────────────────────────────────────────┐
        │        range_detector ── code ──┐                            │
     startup ── rst_n, hold ──┐           v                            │
-       │               controller (60 kit cells, from vout) ── sw1..sw11 ──> power_stage ──┬── vout
+       │               controller (61 kit cells, from vout) ── sw1..sw11 ──> power_stage ──┬── vout
        └─ start switch ──────┼──────────^────^─────────── sel_vin, sel_vout                │ (C1, C2, S1..S11,
                              │          │    │                  │                          │  bootstrapped drivers,
        clock_delay ──────────┘ clk_dead, clk_order   above   level_shifters ── vmax leg gates  vmax selector)
@@ -64,7 +64,7 @@ Every register has exactly one clock. The divided and gated clocks are created o
 
 | Clock | Created on | Waveform | Registers |
 |---|---|---|---|
-| clk | port clk | 500 ns | ring[0] to ring[3], skip, ratio |
+| clk | port clk | 500 ns | ring[0] to ring[3], skip, running_low, ratio |
 | ring0, ring1, ring2 | clock pins of slow[0], slow[1], slow[2] | clk divided by four, rising at the edges that move ring[0], ring[1], ring[2] | slow |
 | start_clock | clock pin of running | clk through the start gate | running |
 | next_clock | clock pins of next_ratio | clk through the next-ratio gate | next_ratio |
@@ -237,7 +237,7 @@ The input ramps between 3.5 V and 0.8 V at 18 mV/us and 3 mV/us, at loads of 20 
 
 `tests/logic/reset_tb.sv` runs 80 copies of `rtl/controller.sv` alone, with the clock taps delayed as in the model (20 ns and 25 ns). Each copy asserts its reset at its own point, first from power-up with every register unknown, then in four rounds at every half clock over 40 clocks after a release, each round at another offset within the half clock. Above and the code change while they run. One clock after each assertion the testbench counts the output bits that are not 0 or 1. The bench runs the same test on the gate netlist `build/controller/controller_gates.v` with the kit's functional models, and reports the sum of both counts as `reset_unknowns`.
 
-Commit e068c2e gives `failures = 6` and `reset_unknowns = 0` (`signoff sim` at tt). The six failed checks are b2 falling to -vin when a reset reloads ratio 3/2 with the capacitors left by ratio 1 or 2 (`doc/failures/reset-into-three-halves.md`). The planted logic fault `tests/faults/s6_s7_gates_swapped.patch` swaps the phase A gates of S6 and S7 in ratio 3/2. Applied by hand to a clean copy of that commit, it raises the count to 126. The sign-off cannot count that catch while the clean bench fails, so the fault stands in `signoff/pending`.
+The bench gives `failures = 0` and `reset_unknowns = 0` (`python3 benches/logic.py` on the commit that added running_low to the controller). Before that change it counted 6 failed checks: b2 fell to -vin when a reset reloaded ratio 3/2 with the capacitors left by ratio 1 or 2 (`doc/failures/reset-into-three-halves.md`). The planted logic fault `tests/faults/s6_s7_gates_swapped.patch` swaps the phase A gates of S6 and S7 in ratio 3/2, and the bench then counts 132 failed checks.
 
 ## Files
 
