@@ -345,3 +345,14 @@ Findings from the first whole-circuit runs, and one found since (R6).
      - Row ``logic_failures`` (0 failed checks); ``make test-rtl`` and
        ``make test-gates`` (S1 and S7 first at the first start in 3/2 after
        a reset during a transfer in ratio 1).
+   * - R9
+     - At 3.5 V and 20 uA ratio 2/3 sometimes ran two transfers on
+       consecutive clocks, because its phase A charges the output after the
+       comparator has decided, and the ripple was 54.8 mV at ss_cold
+       against 50 mV (ripple deck, run C).
+     - Serious
+     - In ratio 2/3 the controller skips the clock after a transfer
+       (``skip <= above | (~ratio[0] & ~skip)``), two more kit cells, 63
+       in all (``doc/failures/double-pulse-two-thirds.md``).
+     - Row ``ripple``: 30.7 mV at ss_cold and 44.4 mV at tt, 3.5 V and
+       20 uA (``signoff sim`` of the ripple deck on the change).

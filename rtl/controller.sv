@@ -95,9 +95,12 @@ module controller (
     assign window = ~slow[1] & slow[2] & ~ring[1] & ~ring[3];
 
     // Sample the comparator at the falling clock
+    // In ratio 2/3 the clock after a transfer is skipped. Its phase A charges
+    // the output too, and that charge arrives after the comparator has
+    // decided, which asked for a second transfer at once.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) skip <= 1'b0;
-        else        skip <= above;
+        else        skip <= above | (~ratio[0] & ~skip);
 
     // Start at the first request after the load
     // The first phase A waits for the comparator like every later one,

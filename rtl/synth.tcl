@@ -42,10 +42,11 @@ opt_clean -purge
 insbuf -buf sky130_fd_sc_hd__buf_1 A X
 
 # Check the cell budget and report
-# The budget is 61 cells: the plan's 60 and the flip-flop that keeps the
-# first start after reset apart from a phase A after a transfer.
+# The budget is 63 cells: the plan's 60, the flip-flop that keeps the first
+# start after reset apart from a phase A after a transfer, and the two cells
+# that skip the clock after a transfer in ratio 2/3.
 select -assert-none t:*dly* t:*clkbuf*
-select -assert-max 61 t:sky130_fd_sc_hd__*
+select -assert-max 63 t:sky130_fd_sc_hd__*
 tee -o [file dirname $netlist]/cells.txt stat -liberty $liberty
 write_json $netlist
 

@@ -212,9 +212,9 @@ module controller_tb;
             else if (target < model_ratio) model_next = model_ratio - 1;
             else model_next = model_ratio;
         end
-        model_skip = above;
+        model_skip = above || (model_ratio == TWO_THIRDS && !model_skip);
         model_window = model_running && model_position == 7;
-        model_transfer = model_running && !above && !model_window;
+        model_transfer = model_running && !model_skip && !model_window;
     endtask
 
     // Compare the switches and vmax legs with a phase

@@ -6,7 +6,7 @@ anchor-ratio is a SKY130 switched-capacitor converter that holds a 1.8 V always-
  vin ──┬──────────────┬───────────────────────────────────────────────┐
        │        range_detector ── code ──┐                            │
     startup ── rst_n, hold ──┐           v                            │
-       │               controller (61 kit cells, from vout) ── sw1..sw11 ──> power_stage ──┬── vout
+       │               controller (63 kit cells, from vout) ── sw1..sw11 ──> power_stage ──┬── vout
        └─ start switch ──────┼──────────^────^─────────── sel_vin, sel_vout                │ (C1, C2, S1..S11,
                              │          │    │                  │                          │  bootstrapped drivers,
        clock_delay ──────────┘ clk_dead, clk_order   above   level_shifters ── vmax leg gates  vmax selector)
@@ -123,7 +123,7 @@ Every figure below simulates the power stage extracted from its layout (capacita
 | Range hysteresis, 30 mismatch samples, smallest gap | above 0 mV | 53.4 mV | | |
 | Trip offset, output-referred, 30 mismatch samples | (stretch) | sigma 9.99 mV | | |
 
-The stage bench's ten cases put each ratio at both ends of its range and change the ratio once. The charge of one pulse at the top of each ratio is 118 pC (2/3), 123 pC (1), 149 pC (3/2) and 130 pC (2) at the typical corner and up to 155 pC at ss_cold, over the plan's 115 pC (`doc/failures/pulse-charge.md`). At 3.5 V and 20 uA at ss_cold, ratio 2/3 sometimes runs a second pulse at the clock after the first, because the comparator decides before the charge of the resting phase A arrives (`doc/failures/double-pulse-two-thirds.md`).
+The stage bench's ten cases put each ratio at both ends of its range and change the ratio once. The charge of one pulse at the top of each ratio is 118 pC (2/3), 123 pC (1), 149 pC (3/2) and 130 pC (2) at the typical corner and up to 155 pC at ss_cold, over the plan's 115 pC (`doc/failures/pulse-charge.md`). In ratio 2/3 the controller skips the clock after each transfer, because the comparator decides before the charge of the resting phase A arrives, and before this change it sometimes asked for a second pulse at once, which took the ripple at ss_cold to 54.8 mV in run C (`doc/failures/double-pulse-two-thirds.md`).
 
 ### Integration method
 The whole-circuit decks use Gear integration. With the trapezoidal rule the regulation divider's top plate rang from one time point to the next, and the sampled output differed from the real one by -50 mV to +35 mV from clock to clock, so the output rode 40 mV to 60 mV above its trip level (`doc/failures/output-rides-high.md`). The efficiency, quiescent and stage decks keep the trapezoidal rule, because they average branch currents, and the trapezoidal rule integrates a capacitor's current to exactly its charge. With Gear the stage deck's mean substrate current read up to 148 nA, and the typical efficiency 64.2%, in run G, a whole `signoff run signoff/anchor_ratio.toml` on the extracted stage with Gear in every deck (the tree of commit 72cf0d6 with Gear set in the configuration). Run C gives 26.3 nA and 65.9% with the trapezoidal rule in those decks.
