@@ -13,13 +13,10 @@ Vload_value load_value 0 {iload*1e6}
 Rload_value load_value 0 1meg
 
 .ic v(vout)=1.8
-* Trapezoidal integration, in place of the configuration's Gear, because the
-* figure averages the input and output power over whole pulse periods, and the trapezoidal
-* rule integrates a capacitor's current to exactly its charge. Under Gear the
-* stage deck's averaged substrate current read 148 nA where the trapezoidal
-* rule gives 1.3 nA. Here the trip error that Gear removes only shifts the
-* pulses and the output level by tens of millivolts.
-.options method=trap
+* input and output power averaged over whole pulse periods
+* Here the trip error that Gear removes only shifts the pulses and the output
+* level by tens of millivolts.
+.include averaging.inc
 .tran 2n 40u 0 {step_limit} uic
 
 .control

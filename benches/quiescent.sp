@@ -9,13 +9,8 @@ Vsupply supply 0 {vin}
 Iload vout 0 {iload}
 
 .ic v(vout)=1.8
-* Trapezoidal integration, in place of the configuration's Gear, because the
-* figure averages the input current over whole pulse periods, and the trapezoidal
-* rule integrates a capacitor's current to exactly its charge. Under Gear the
-* stage deck's averaged substrate current read 148 nA where the trapezoidal
-* rule gives 1.3 nA. Here the trip error that Gear removes only shifts the
-* pulses and the output level by tens of millivolts.
-.options method=trap
+* input current averaged over whole pulse periods
+.include averaging.inc
 .tran 2n 120u 0 {step_limit} uic
 
 .control

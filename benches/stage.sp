@@ -74,12 +74,8 @@ Xtest2 a2 b2 test_on 0 vout test_vmax 0 0 power_stage_switch
 Xtest3 a3 b3 test_on 0 vout test_vmax 0 0 power_stage_switch
 Xtest4 a4 b4 test_on 0 vout test_vmax 0 0 power_stage_switch
 
-* Trapezoidal integration, in place of the configuration's Gear, because the
-* well and substrate rows average branch currents over whole clocks. The
-* trapezoidal rule integrates a capacitor's current to exactly its charge,
-* while under Gear the sampled currents of the switched plates averaged to a
-* false 148 nA. This deck holds no regulation divider, the reason for Gear.
-.options method=trap
+* well and substrate currents averaged over whole clocks
+.include averaging.inc
 
 .ic v(vout)={vdd}
 .save v(xstage.t1) v(xstage.b1) v(xstage.t2) v(xstage.b2) i(vwell) i(vsub)
