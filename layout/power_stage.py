@@ -271,6 +271,15 @@ def extend_down(d, strip, y):
     d.box(M1, strip[0], y, strip[2], strip[1] + 0.1)
 
 
+def isolated_well(d, left, bottom, right, top, inner_bottom):
+    # deep n-well under an n-well ring, whose lower side reaches inner_bottom
+    d.box(DNWELL, left + 0.4, bottom + 0.4, right - 0.4, top - 0.4)
+    d.box(NWELL, left, bottom, right, inner_bottom)
+    d.box(NWELL, left, top - 1.6, right, top)
+    d.box(NWELL, left, bottom, left + 1.6, top)
+    d.box(NWELL, right - 1.6, bottom, right, top)
+
+
 def switch_cell(layout, labels=False):
     width, height = 24.0, 27.0
     d = Drawing(layout, 'power_stage_switch')
@@ -285,11 +294,7 @@ def switch_cell(layout, labels=False):
 
     # Draw the deep n-well, its ring and the HV marker
     left, right, ring_top = 3.8, 20.2, 23.6
-    d.box(DNWELL, left + 0.4, ring + 0.4, right - 0.4, ring_top - 0.4)
-    d.box(NWELL, left, ring, right, well_bottom)
-    d.box(NWELL, left, ring_top - 1.6, right, ring_top)
-    d.box(NWELL, left, ring, left + 1.6, ring_top)
-    d.box(NWELL, right - 1.6, ring, right, ring_top)
+    isolated_well(d, left, ring, right, ring_top, well_bottom)
     d.box(HVI, left - 0.6, 8.4, right + 0.6, ring_top + 0.6)
 
     # Place the main switch, sources joined below it
@@ -544,11 +549,7 @@ def ground_switch_cell(layout, labels=False):
     d.box(M2, 4.525, y0, 4.925, 19.6)
 
     # isolated p-well: deep n-well and its n-well ring on vout
-    d.box(DNWELL, 4.2, 18.0, width - 4.2, 30.1)
-    d.box(NWELL, 3.8, 17.6, width - 3.8, 21.4)
-    d.box(NWELL, 3.8, 28.9, width - 3.8, 30.5)
-    d.box(NWELL, 3.8, 17.6, 5.4, 30.5)
-    d.box(NWELL, width - 5.4, 17.6, width - 3.8, 30.5)
+    isolated_well(d, 3.8, 17.6, width - 3.8, 30.5, 21.4)
     d.box(HVI, EDGE, 17.0, width - EDGE, 31.1)
 
     # hold PMOS in the ring, sources joined at the ring tap
@@ -615,14 +616,16 @@ BUS_PITCH = 4.5
 FLYING = 158.0     # flying capacitor side, 50 pF
 DECAP = 22.0       # vmax decoupling side
 STRAP = 10.0       # width of a capacitor plate's strap
-SELECTOR_WIDTH = 44.0
-SELECTOR_HEIGHT = RAIL_TOP + 3.0 + DECAP + 1.0
+DECAP_X = 18.0     # decoupling's left edge in the selector
+DECAP_Y = RAIL_TOP + 3.0
+SELECTOR_WIDTH = DECAP_X + DECAP + 4.0
+SELECTOR_HEIGHT = DECAP_Y + DECAP + 1.0
 
 
 def selector(d, rail, vin_bus):
     """The vmax selector and its decoupling, above the rails at the row's left end.
 
-    Returns the block's width and the boxes of its own ports.
+    Returns the boxes of its own ports.
     """
     ports = {}
 
@@ -654,7 +657,7 @@ def selector(d, rail, vin_bus):
     via2(d, last[0], rail['vout'][1], last[2] + 0.06, rail['vout'][3])
 
     # decoupling, top plate on vmax, bottom plate on sub
-    cx, cy = 18.0, RAIL_TOP + 3.0
+    cx, cy = DECAP_X, DECAP_Y
     plate, upper = mim(d, cx, cy, DECAP, DECAP)
     d.box(M4, cx + 2.0, rail['vmax'][1], cx + 6.0, upper[1] + 1.0)
     via3(d, cx + 2.0, rail['vmax'][1], cx + 6.0, rail['vmax'][3])
@@ -662,7 +665,7 @@ def selector(d, rail, vin_bus):
     via3(d, cx - 4.0, cy + 1.0, cx - 1.0, cy + 5.0)
     d.box(M4, cx - 4.0, rail['sub'][1], cx - 1.0, cy + 5.0)
     via3(d, cx - 4.0, rail['sub'][1], cx - 1.0, rail['sub'][3])
-    return cx + DECAP + 4.0, ports, cy + DECAP + 0.5
+    return ports
 
 
 def power_stage(layout, labels=True):
@@ -681,14 +684,14 @@ def power_stage(layout, labels=True):
         bus[net] = d.box(M3, 0, y, width, y + BUS_HEIGHT)
 
     # selector and switch row
-    x, nets, _ = selector(d, rail, bus['vin'])
+    nets = selector(d, rail, bus['vin'])
+    x = SELECTOR_WIDTH
     places = []
     for name, a, b, grounded in SWITCHES:
         cell, pins = (ground, ground_pins) if grounded else (switch, switch_pins)
         d.place(cell, x, 0)
         places.append((name, a, b, x, pins))
         x += pins['width']
-    row_end = width
 
     # switch straps and switch controls
     for name, a, b, x, pins in places:
@@ -703,7 +706,7 @@ def power_stage(layout, labels=True):
 
     # vout and gnd buses to their rails at the row's right end
     for k, net in enumerate(('gnd', 'vout')):
-        sx = row_end - 5.0 + k * 2.5
+        sx = width - 5.0 + k * 2.5
         r = rail[net]
         d.box(M2, sx, r[1], sx + 1.0, bus[net][3])
         via2(d, sx, r[1], sx + 1.0, r[3])
@@ -732,7 +735,7 @@ def power_stage(layout, labels=True):
         d.pin(M3, 'vin', 0, bus['vin'][1], 1.0, bus['vin'][3])
         for net, box in nets.items():
             d.pin(M1, net, *box)
-    return d, {'width': row_end, 'height': cap_y + FLYING}
+    return d, {'width': width, 'height': cap_y + FLYING}
 
 
 CELLS = {
