@@ -108,8 +108,9 @@ met yet.
      - A substrate NMOS follower needs about 3.2 V to start.
      - Minor
      - A current-limited PMOS start switch, opened by the power-on reset.
-     - ``startup`` and ``por`` benches; the lowest start-up input is not yet
-       measured.
+     - ``startup`` and ``por`` benches. The startup deck does not settle
+       within 150 us at 2.6 V input or below at tt
+       (``doc/failures/startup-input.md``).
    * - DR12
      - Level shifters may not flip at reset release.
      - Minor
