@@ -16,6 +16,9 @@ import model_fit  # noqa: E402
 
 PERIOD = 1 / budget.Figures().clock
 
+# Clocks in the window of each stage run, an even number for ratio 2/3's pairs
+WINDOW_CLOCKS = 4
+
 # Stage runs: the input of each ratio, near the middle of its range, and two held outputs
 STAGE_INPUTS = {"2/3": 3.3, "1": 2.6, "3/2": 1.6, "2": 1.3, "3": 1.0}
 STAGE_OUTPUTS = [1.75, 1.85]
@@ -77,6 +80,7 @@ Xstage vin vout 0 vmax hold sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 gsel_v
 .meas tran charge_in integ i(vin) from={window_start} to={stop}
 .meas tran charge_out integ i(vout) from={window_start} to={stop}
 .meas tran closed_time integ par('v(sw5) > {half} ? 1 : 0') from={window_start} to={stop}
+.meas tran pulse_width trig v(sw5) val={half} rise=2 targ v(sw5) val={half} fall=2
 .meas tran taps find par('(v(tap_rising0) > {half}) + (v(tap_rising1) > {half}) + (v(tap_rising2) > {half}) + (v(tap_rising3) > {half})') at={stop}
 .end
 """
@@ -170,17 +174,19 @@ def stage_run(settings, ratio, vout, vin):
         header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"],
         logic=os.path.join(settings["SIGNOFF_DIR"], "controller_logic.spice"),
         clock=os.path.join(ROOT, "benches", "clock.inc"), vdd=vdd, vin=vin, vout=vout,
-        vmax_start=max(vin, vout), stop=stop, window_start=stop - 4 * PERIOD, half=vout / 2,
+        vmax_start=max(vin, vout), stop=stop, window_start=stop - WINDOW_CLOCKS * PERIOD, half=vout / 2,
         **thermometer(ratio, vout))
     text = simulate(folder, deck)
-    # S5 closes for most of every second half clock when a transfer runs every clock
-    share = measure(text, "closed_time", folder) / (4 * PERIOD)
+    # Count the transfers in the window from the time S5 is closed
+    # With the comparator held low a transfer runs at every clock, except in
+    # ratio 2/3, where the controller skips the clock after each transfer.
+    transfers = measure(text, "closed_time", folder) / measure(text, "pulse_width", folder)
+    expected = WINDOW_CLOCKS // 2 if ratio == "2/3" else WINDOW_CLOCKS
     taps = measure(text, "taps", folder)
-    if round(taps) != model_fit.RATIOS.index(ratio) or not 0.35 < share < 0.5:
-        fail(f"ratio {ratio} at {vin} V and {vout} V ran in ratio index {taps:.0f} with S5 closed "
-             f"{share:.2f} of its window")
-    clocks = 4
-    return vout, measure(text, "charge_out", folder) / clocks, -measure(text, "charge_in", folder) / clocks
+    if round(taps) != model_fit.RATIOS.index(ratio) or abs(transfers - expected) > 0.2:
+        fail(f"ratio {ratio} at {vin} V and {vout} V ran in ratio index {taps:.0f} with {transfers:.2f} "
+             f"transfers in its window, where {expected} were expected")
+    return vout, measure(text, "charge_out", folder) / expected, -measure(text, "charge_in", folder) / expected
 
 
 def control_run(settings, vin):

@@ -3,7 +3,7 @@
 anchor-ratio is a SKY130 switched-capacitor converter macro. It holds a 1.8 V always-on rail between 1.69 V and 1.91 V while the supercapacitor that feeds it discharges from 3.5 V to 0.8 V, at loads of 1 uA to 20 uA and from -40 C to 65 C. You supply the input, a 2 MHz clock, a 0.6 V reference and a 4.7 nF capacitor on the output.
 
 ## How it works
-Two 50 pF MIM flying capacitors (C1 and C2) are reconnected by eleven g5v0d10v5 NMOS switches into five series-parallel ratios. The stage rests in phase A, where the capacitors are charged from the input. At every rising clock edge a StrongARM comparator compares one third of the output with vref. When the output is low, one transfer (phase B) runs in the low half of that clock, and the stage then returns to phase A. Each transfer carries a fixed charge, so the pulse rate follows the load.
+Two 50 pF MIM flying capacitors (C1 and C2) are reconnected by eleven g5v0d10v5 NMOS switches into five series-parallel ratios. The stage rests in phase A, where the capacitors are charged from the input. At every rising clock edge a StrongARM comparator compares one third of the output with vref. When the output is low, one transfer (phase B) runs in the low half of that clock, and the stage then returns to phase A. Each transfer carries a fixed charge, so the pulse rate follows the load. In ratio 2/3, whose phase A also charges the output, the clock after each transfer is skipped, so that the comparator decides again only once that charge has arrived.
 
 A resistor ladder and four comparators sample the input every sixteen clocks. The controller steps the ratio one position at a time toward the ratio for that input, and every switch is open for half a clock between the two phase A sets. Each comparator uses a falling threshold while the input falls and a threshold 60 mV higher while it rises, which gives the hysteresis below.
 
@@ -39,9 +39,9 @@ The pins are those of the top subcircuit `anchor_ratio` in `spice/anchor_ratio.s
 | Reference (vref) | 0.6 V |
 | Output capacitor | 4.7 nF |
 | Output window | 1.69 V to 1.91 V |
-| Start-up from an empty output | measured at 3.5 V input and 20 uA |
+| Start-up from an empty output | 3.5 V input, 20 uA load |
 
-Start-up from 0 V has been simulated at 3.5 V input only, and the lowest input from which the converter starts is not measured yet. A restart into a charged output (1.75 V, power-on reset acting at time zero) is covered at 0.8 V input by the rows `vout_low_input` and `vout_low_input_fast`.
+Start-up from 0 V meets its rows at 3.5 V input. At lower inputs the start switch's current falls steeply: at the typical corner and 20 uA the output reaches only 1.18 V after 150 us at 2.6 V input, and 0.32 V at 2.2 V (`signoff sim` of the startup testbench, commit 3ed367a, `doc/failures/startup-input.md`). Start the converter from an input near 3.5 V. A restart into a charged output (1.75 V, power-on reset acting at time zero) is covered at 0.8 V input by the rows `vout_low_input` and `vout_low_input_fast`.
 
 ## Results
 Every row of the sign-off configuration `signoff/anchor_ratio.toml` is listed below with its limit, its figure at each corner where it runs, its status and the source of the figure. The first line names the sign-off run that the figures come from, and `make datasheet RUN="..."` writes this part again from a later run.
