@@ -94,8 +94,7 @@ test-gates: $(CONTROLLER_GATES)
 
 # Model faults, planted in copies
 # The sign-off takes no fault aimed at a model figure, so these stand in. Each
-# compares with the model figure of the sign-off run in SIGNOFF_DIR. The
-# startup tail fault moves the model too little and is kept as a listed miss.
+# compares with the model figure of the sign-off run in SIGNOFF_DIR.
 model-fault: model-fault-caps model-fault-tail
 
 model-fault-caps:
@@ -103,7 +102,7 @@ model-fault-caps:
 		--signoff-dir $(SIGNOFF_DIR)
 
 model-fault-tail:
-	$(PYTHON) benches/model_fault.py tests/faults/reset_tail_wide.patch --listed-miss --signoff-dir $(SIGNOFF_DIR)
+	$(PYTHON) benches/model_fault.py tests/faults/reset_tail_wide.patch --signoff-dir $(SIGNOFF_DIR)
 
 # Controller bench around the model and reset test, as the sign-off runs them
 # It is not part of make test, because the sign-off runs it as the logic bench.

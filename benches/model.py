@@ -119,8 +119,9 @@ Xcontroller vout 0 clk_buffered clk_dead clk_order rst_n above code0 code1 code2
 .meas tran current_in avg i(vin) from={window_start} to={stop}
 .meas tran current_out avg i(vout) from={window_start} to={stop}
 .meas tran current_vmax avg i(vmax) from={window_start} to={stop}
-.meas tran dead_s trig v(clk_buffered) val={half} rise=20 targ v(clk_dead) val={half} rise=20
-.meas tran order_s trig v(clk_dead) val={half} rise=20 targ v(clk_order) val={half} rise=20
+.meas tran buffered_at when v(clk_buffered)={half} rise=20
+.meas tran dead_at when v(clk_dead)={half} rise=20
+.meas tran order_at when v(clk_order)={half} rise=20
 .end
 """
 
@@ -208,7 +209,14 @@ def control_run(settings, vin):
         current_in += current_vmax
     else:
         current_out += current_vmax
-    return vin, current_in, current_out, measure(text, "dead_s", folder), measure(text, "order_s", folder)
+    # Take each tap's delay within one clock, because a tap can count one
+    # rising edge more than the clock it follows from the start of the run.
+    buffered_at, dead_at, order_at = (measure(text, name, folder) for name in ("buffered_at", "dead_at", "order_at"))
+    dead = (dead_at - buffered_at) % PERIOD
+    order = (order_at - dead_at) % PERIOD
+    if not (0 < dead < PERIOD / 4 and 0 < order < PERIOD / 4):
+        fail(f"clock taps at {dead * 1e9:.1f} ns and {order * 1e9:.1f} ns, outside a quarter clock")
+    return vin, current_in, current_out, dead, order
 
 
 def main():

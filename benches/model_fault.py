@@ -34,8 +34,6 @@ def main():
     parser.add_argument("patch")
     parser.add_argument("--signoff-dir", required=True, help="sign-off run that gives the clean figure")
     parser.add_argument("--build", help="command that remakes what the patch touches, run in the copy")
-    parser.add_argument("--listed-miss", action="store_true",
-                        help="a fault known not to move the model enough, which is run and reported only")
     args = parser.parse_args()
     clean = model_efficiency(os.path.join(args.signoff_dir, "spec", "values.csv"))
     name = os.path.splitext(os.path.basename(args.patch))[0]
@@ -75,9 +73,6 @@ def main():
           f"{move:.2f} points lower")
     if move >= LEAST_MOVE:
         print(f"model-fault: {name}: caught")
-        return 0
-    if args.listed_miss:
-        print(f"model-fault: {name}: not caught (a listed miss), it moves the model by less than {LEAST_MOVE} points")
         return 0
     print(f"model-fault: {name}: not caught, it moves the model by less than {LEAST_MOVE} points")
     return 1

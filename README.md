@@ -57,63 +57,27 @@ The eleven switches sit in one row at the bottom, after the vmax selector and it
 | bootstrap top to the substrate, switch S1 | 24.6 fF | 30 fF (deep n-well) |
 | bootstrap top to the p-well, switch S1, beside the MIM | 35.4 fF | 23 fF |
 
-## Controller place and route
-The controller is also taken from its RTL to a routed block by the stock OpenROAD-flow-scripts flow for sky130hd ($FLOW_HOME). The flow reads `rtl/controller.sv` with SYNTHESIS defined, so the two kit flip-flops of the rings are kept, and it synthesises the RTL itself rather than using the Yosys netlist of `make controller`. `flow/config.mk` holds the configuration and `flow/controller.sdc` the constraints. The routed block is 53 um square and holds 108 cells: the 72 gates and flip-flops from synthesis, 27 port buffers, 7 clock tree buffers and 2 dummy clock loads.
-
-Every register has exactly one clock. The divided and gated clocks are created on the clock pins of their registers, so the ring bits stay plain data wherever they enable a gate, and OpenSTA checks each such enable as a clock gating check.
-
-| Clock | Created on | Waveform | Registers |
-|---|---|---|---|
-| clk | port clk | 500 ns | ring[0] to ring[3], skip, running_low, ratio |
-| ring0, ring1, ring2 | clock pins of slow[0], slow[1], slow[2] | clk divided by four, rising at the edges that move ring[0], ring[1], ring[2] | slow |
-| start_clock | clock pin of running | clk through the start gate | running |
-| next_clock | clock pins of next_ratio | clk through the next-ratio gate | next_ratio |
-
-| Port | Constraint |
-|---|---|
-| above | 0 ns to 200 ns after the rising clock |
-| code[3:0] | 0 ns to 200 ns after the falling clock, with the hold check one clock earlier, because next_ratio is not clocked at the strobe |
-| clk_dead, clk_order | 10 ns to 50 ns after both clock edges |
-| rst_n | not timed, because the power-on reset releases at any time |
-| every output | settled within 40 ns of the clock edge that changes it, against a dead time of 44.5 ns at ss_cold (run C) |
-
-Run the flow and print its figures with:
-
-```
-make flow
-```
-
-`flow/run.sh` runs the flow in build/flow/ from an empty folder, with the detailed router's seed fixed and NUM_CORES cores (all of them unless you set it). It then loads the routed design into OpenROAD once for each corner, with the parasitics that the flow extracted and a 5% derate (0.95 early, 1.05 late), and prints three figures, which the bench `flow` of `signoff/anchor_ratio.toml` judges:
-
-| Figure | Meaning | Limit | Result |
-|---|---|---|---|
-| route_violations | violations in the detailed router's report of the final route | 0 | 0 |
-| setup_slack_ns | worst setup slack with sky130_fd_sc_hd__ss_n40C_1v44 | at least 0 | 30.005 ns, slow[1] to sw[7] |
-| hold_slack_ns | worst hold slack with sky130_fd_sc_hd__ff_n40C_1v95 | at least 0 | 0.243 ns, clock gating check of ring[1] at the start gate |
-
-The results come from `signoff sim signoff/anchor_ratio.toml flow --corner tt` on commit 900f85a with NUM_CORES=4, which took 80 s. The slow Liberty is the corner nearest the 1.45 V at which the power-on reset releases the controller, at -40 C. Of the two fast Liberty files that cover 1.91 V, ff_n40C_1v95 gives the smaller hold slack (ff_100C_1v95 gives 0.255 ns on the same routed block). The flow's `make lvs` is not used, because it fails as installed.
-
 ## Results
-Every figure below simulates the power stage extracted from its layout (capacitance only), and every other block from its schematic. None comes from the model. All of them come from run C, the `.ci/run` of commit 1973745 on a clean clone with an empty HOME (`signoff run` of both configurations, eight runs at a time on eight cores), which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn stage. Rows that are not met are listed with their reasons in `signoff/pending`. `doc/datasheet.md` gives every row of the configuration at each corner, with its status and the source of each figure, generated from the same run.
+The analog figures below simulate the power stage extracted from its layout (capacitance only) and every other block from its schematic. All of them come from run D, the `.ci/run` of commit 446c672 on a clean clone with an empty HOME (`signoff run` of both configurations, eight runs at a time on eight cores), which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn stage. Rows that are not met are listed with their reasons in `signoff/pending`. `doc/datasheet.md` gives every row of the configuration at each corner, with its status and the source of each figure, generated from the same run.
 
 | Row | Limit | Typical | Slow, cold | Fast, hot |
 |---|---|---|---|---|
-| Output mean over the ramp, lowest (1 uA, 20 uA) | at least 1.69 V | 1.813 V, 1.801 V | 1.804 V, 1.791 V | 1.841 V, 1.817 V |
-| Output mean over the ramp, highest (1 uA, 20 uA) | at most 1.91 V | 1.842 V, 1.827 V | 1.846 V, 1.813 V | 1.860 V, 1.847 V |
-| Ratio at the end of the ramp (both loads) | ratio 3 | ratio 3 | ratio 3 | ratio 3 |
-| Output peak in the ramp's first 25 us, 1 uA (project row) | at most 1.85 V | 1.849 V | | |
-| Start-up at 3.5 V, 20 uA: settling time, peak | 100 us, 2.0 V | 50.1 us, 1.850 V | 43.2 us, 1.843 V | 51.4 us, 1.866 V |
-| Ripple at 3.5 V, 1 uA | at most 50 mV | 36.9 mV | 34.6 mV | 28.4 mV |
-| Ripple at 3.5 V, 20 uA | at most 50 mV | 44.2 mV | 54.8 mV (not met) | 31.9 mV |
-| Efficiency at 1.6 V, 20 uA (ratio 3/2) | at least 50% | 65.9% | 66.5% | 65.7% |
+| Output mean over the ramp, lowest (1 uA, 20 uA) | at least 1.69 V | 1.812 V, 1.797 V | 1.804 V, 1.792 V | 1.838 V, 1.820 V |
+| Output mean over the ramp, highest (1 uA, 20 uA) | at most 1.91 V | 1.845 V, 1.822 V | 1.826 V, 1.812 V | 1.861 V, 1.847 V |
+| Output peak in the ramp's first 25 us, 1 uA (project row) | at most 1.85 V | 1.828 V | | |
+| Start-up at 3.5 V, 20 uA: settling time, peak | 100 us, 2.0 V | 51.9 us, 1.831 V | 44.1 us, 1.821 V | 53.4 us, 1.861 V |
+| Ripple at 3.5 V, 1 uA | at most 50 mV | 37.4 mV | 34.6 mV | 32.1 mV |
+| Ripple at 3.5 V, 20 uA | at most 50 mV | 44.4 mV | 30.7 mV | 26.7 mV |
+| Efficiency at 1.6 V, 20 uA (ratio 3/2) | at least 50% | 67.2% | 69.9% | 63.6% |
 | Output at 0.8 V input, 20 uA (ratio 3) | at least 1.69 V | | 1.791 V | 1.764 V |
-| Quiescent input current at 3.0 V | at most 5 uA | 3.04 uA | | |
+| Quiescent input current at 3.0 V | at most 5 uA | 2.01 uA | | |
 | Droop, 1 to 20 uA step at 1.2 V | at most 40 mV | 19.5 mV | 28.7 mV | 18.1 mV |
+| Output mean with the 3-sigma trip offset (goals, all corners) | 1.69 V to 1.91 V | 1.762 V to 1.891 V | | |
 | Stage, every case: lowest and highest flying node | -0.3 V to 5 V | -0.288 V, 4.77 V | -0.259 V, 4.62 V | -0.236 V, 4.83 V |
 | Stage, every case: well and substrate current | at most 100 nA | 1.75 nA, 26.3 nA | 1.93 nA, 17.5 nA | 0.79 nA, 15.9 nA |
-| Stage alone, drawn configuration: lowest node, ratio 2/3 at 3.5 V | at least -0.3 V | -0.101 V | -0.099 V | -0.111 V |
-| Reset and ratio change, kit cells: nodes, final ratio | -0.3 V to 5 V, 3/2 | -0.117 V to 3.36 V, 3/2 | | |
-| Reset and ratio change, logic: nodes, final ratio | -0.3 V to 5 V, 3/2 | -0.098 V to 3.36 V, 3/2 | | |
+| Stage alone, drawn configuration: lowest node, ratio 2/3 at 3.5 V | at least -0.3 V | -0.101 V | -0.101 V | -0.111 V |
+| Reset and ratio change, kit cells: nodes, final ratio | -0.3 V to 5 V, 3/2 | -0.120 V to 3.33 V, 3/2 | | |
+| Reset and ratio change, logic: lowest node, final ratio | -0.3 V, 3/2 | -0.098 V, 3/2 | | |
 | Level shifter delay, vout 1.45 V to vmax 3.5 V | at most 20 ns | 3.4 ns | 3.6 ns | 3.1 ns |
 | Power-on reset release | 1.50 V to 1.65 V | 1.570 V | 1.569 V | 1.570 V |
 | Power-on reset input current | at most 100 nA | 17 nA | 12 nA | 23 nA |
@@ -122,8 +86,14 @@ Every figure below simulates the power stage extracted from its layout (capacita
 | Range detector errors at vout 1.45 V | 0 | 0 | 0 | 0 |
 | Range hysteresis, 30 mismatch samples, smallest gap | above 0 mV | 53.4 mV | | |
 | Trip offset, output-referred, 30 mismatch samples | (stretch) | sigma 9.99 mV | | |
+| Model efficiency at 1.6 V, 20 uA (model) | within 3 points of the transistors | 65.17% (2.07 points) | | |
+| Logic bench: failed checks, unknown outputs after reset (RTL) | 0, 0 | 0, 0 | | |
+| Controller routed: violations, setup slack, hold slack (routed) | 0, at least 0 ns | 0, 30.09 ns, 0.250 ns | | |
 
-The stage bench's ten cases put each ratio at both ends of its range and change the ratio once. The charge of one pulse at the top of each ratio is 118 pC (2/3), 123 pC (1), 149 pC (3/2) and 130 pC (2) at the typical corner and up to 155 pC at ss_cold, over the plan's 115 pC (`doc/failures/pulse-charge.md`). In ratio 2/3 the controller skips the clock after each transfer, because the comparator decides before the charge of the resting phase A arrives, and before this change it sometimes asked for a second pulse at once, which took the ripple at ss_cold to 54.8 mV in run C (`doc/failures/double-pulse-two-thirds.md`).
+The stage bench's ten cases put each ratio at both ends of its range and change the ratio once. The charge of one pulse at the top of each ratio is 118 pC (2/3), 123 pC (1), 149 pC (3/2) and 130 pC (2) at the typical corner and up to 155 pC at ss_cold in run C, over the plan's 115 pC (`doc/failures/pulse-charge.md`). In ratio 2/3 the controller skips the clock after each transfer, because the comparator decides before the charge of the resting phase A arrives. Before this change it sometimes asked for a second pulse at once, which took the ripple at ss_cold to 54.8 mV in run C (`doc/failures/double-pulse-two-thirds.md`). The new controller also moved the figures that run its kit cells at transistor level: the typical efficiency rose from 65.9% to 67.2% and the quiescent current fell from 3.04 uA to 2.01 uA between run C and run D.
+
+### Sign-off status
+Run D ended SIGNOFF OPEN for the converter, which is not signed off. Every check passed except the planted faults, where S7 closing 5 ns late leaves the lowest node at -0.284 V against -0.3 V and is not caught (the same fault at 20 ns is). That is the only item of `signoff/pending` that the sign-off counts. The project's own rows there are the model fault, for which `make model-fault` stands in because the sign-off takes no fault aimed at a model figure, the start-up input, the pulse charge, the reset release during a fast start-up at ss_cold, and the model's run-time figure at ff_hot, which timed out in run D.
 
 ### Integration method
 The whole-circuit decks use Gear integration. With the trapezoidal rule the regulation divider's top plate rang from one time point to the next, and the sampled output differed from the real one by -50 mV to +35 mV from clock to clock, so the output rode 40 mV to 60 mV above its trip level (`doc/failures/output-rides-high.md`). The efficiency, quiescent and stage decks keep the trapezoidal rule, because they average branch currents, and the trapezoidal rule integrates a capacitor's current to exactly its charge. With Gear the stage deck's mean substrate current read up to 148 nA, and the typical efficiency 64.2%, in run G, a whole `signoff run signoff/anchor_ratio.toml` on the extracted stage with Gear in every deck (the tree of commit 72cf0d6 with Gear set in the configuration). Run C gives 26.3 nA and 65.9% with the trapezoidal rule in those decks.
@@ -131,9 +101,9 @@ The whole-circuit decks use Gear integration. With the trapezoidal rule the regu
 The efficiency figure counts the energy that the 4.7 nF output capacitor gains between the first and the last pulse edge of the window, because the 40 us deck does not settle. With it the typical figure agreed within 0.7 points between the deck's 10 ns step limit and 2.5 ns (68.3% and 67.6%, scratch copies of the efficiency deck on the schematic netlists of commit fd4bce7).
 
 ### Simulation cost
-In run C the whole circuit took 2.1 s to 3.1 s of CPU a clock with the controller as logic (2.34 s in the reset_change_logic deck), against the plan's 2 s, and 7.2 s to 9.0 s with the kit cells at transistor level. Gear integration costs more than the trapezoidal rule did: each ramp run took 846 s to 975 s of analysis time, against 520 s to 600 s in the last run with the trapezoidal rule on the schematic stage (the .ci/run of commit 2a8e0bb). The quiescent run took 1719 s, and each 300 us ripple run at 1 uA 1603 s to 1669 s.
+In run D the whole circuit took 3.8 s of CPU a clock with the controller as logic in the reset_change_logic deck, against the plan's 2 s, and 14.7 s with the kit cells at transistor level, on a machine with every core busy. Each ramp run took 1190 s to 1278 s of analysis time, the quiescent run 2476 s, and each 300 us ripple run at 1 uA 2221 s to 2461 s. In run C, on the old controller, the same figures were 2.34 s and 9.0 s a clock, 846 s to 975 s for a ramp run and 1719 s for the quiescent run.
 
-Run C took 63.7 minutes in all, over the 60 minutes that CI aims at: 53.7 minutes for the converter's rows, 9 minutes for its planted faults, and under a minute for the drawn stage. The sign-off starts the runs in the order of the locked rows, so the quiescent run, the longest, starts 25 minutes in and ends last.
+Run D took 94 minutes in all, over the 60 minutes that CI aims at and inside the plan's 100. The sign-off starts the runs in the order of the locked rows, so the quiescent run, the longest, started 30 to 40 minutes in, and the planted faults and `make model-fault` follow the converter's rows.
 
 ## Running it
 You need the tools of the machine image on the PATH: ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, OpenROAD (with the flow under $FLOW_HOME) and `signoff`, the project's sign-off tool, with the SKY130 kit under $PDK_ROOT, and a Python with the klayout module ($PYTHON_EXE, or python3). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
@@ -204,18 +174,18 @@ The trip level (3 x 0.6 V), the capacitor sizes, the clock and the output capaci
 ### Model runs
 The model testbench `benches/model_tb.sv` runs two cases. The efficiency point holds the input at 1.6 V with a 20 uA load, releases reset with the output at 1.8 V, lets the ratio walk to 3/2 for 120 clocks and then counts 2048 clocks: the energy to the load plus the output capacitor's gain, over the energy from the input. The discharge runs a 0.1 F supercapacitor behind 10 ohm from 3.5 V at 20 uA. It lowers the supercapacitor by 10 mV a step, runs 1024 clocks at each step, and gives the step the time in which the mean input current of those clocks takes 10 mV of charge from 0.1 F, until the supercapacitor reaches 0.8 V or the output mean falls below 1.69 V. It writes `discharge.csv`. The linear regulator that it is compared with draws the load current alone and drops out at 1.9 V at its input.
 
-| Figure | tt | ss_cold |
-|---|---|---|
-| Model efficiency at 1.6 V, 20 uA | 64.51% | 66.59% |
-| Transistor efficiency at 1.6 V, 20 uA (run C) | 65.89% | 66.49% |
-| Agreement at tt (goal: at most 3 points) | 1.38 points | |
-| Run time over the linear regulator's (stretch row: at least 1.25) | 1.262 | 1.307 |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Model efficiency at 1.6 V, 20 uA | 65.17% | 66.78% | 63.26% |
+| Transistor efficiency at 1.6 V, 20 uA | 67.24% | 69.89% | 63.59% |
+| Agreement at tt (goal: at most 3 points) | 2.07 points | | |
+| Run time over the linear regulator's (stretch row: at least 1.25) | 1.277 | 1.313 | none in run D (1.236 after it) |
 
-These figures come from `signoff sim signoff/anchor_ratio.toml model` at tt and at ss_cold on commit fdd5bf6, about 5 minutes each with two ngspice runs at a time. The largest loss of the model at 1.6 V is the control current, 2.3 uA from vout at tt, which the converter pays at 1.5 times the input.
+All figures come from run D. The model bench at ff_hot printed its efficiency and then ran out of its 20 minutes in the discharge, because it had started with every core busy, so the sign-off has no run-time figure there. Its discharge was slow because the bench read the ordering step at ff_hot as -498 ns, counting one more rising edge of one tap than of the other, and the model's clock taps then ran with a negative delay. The bench now takes each tap's delay within one clock and its time-out is 45 minutes; on the commit after run D, `signoff sim signoff/anchor_ratio.toml model --corner ff_hot` gives an ordering step of 1.64 ns, 63.12% and a run-time ratio of 1.236, and at tt the same 65.17% and 1.277 as run D. The largest loss of the model at 1.6 V is the control current, 2.1 uA from vout at tt in run D's control run, which the converter pays at 1.5 times the input.
 
 The known-answer test `tests/test_model.py` sets an ideal stage (Kc of the slow-switching limit, no drive, no bottom plate and no control current) and checks that the model's efficiency is vout / (M vin) in each of the five ratios. It also checks the threshold and stage fits on small cases.
 
-The sign-off takes no goal and no stretch row as the target of a planted fault, and both model rows are stretch rows, so no [[fault]] entry can aim at the model. `make model-fault` stands in for one and runs in CI after the sign-off. It plants `tests/faults/flying_caps_halved.patch` (both flying capacitors drawn at half their area) in a copy of the project, rebuilds the layout, runs the model bench there at tt, and fails unless the model's efficiency falls by at least 0.5 points from the figure of the last sign-off run. It also plants `tests/faults/reset_tail_wide.patch` (the power-on reset comparator's tail ten times too wide), a listed miss that it reports and does not fail on: the model's control current rose by only 19 nA and its efficiency fell by 0.06 points (commit cf49597, before the model bench took the sign-off's ngspice settings).
+The sign-off takes no goal and no stretch row as the target of a planted fault, and both model rows are stretch rows, so no [[fault]] entry can aim at the model. `make model-fault` stands in for one and runs in CI after the sign-off. It plants each of two faults in a copy of the project, runs the model bench there at tt, and fails unless the model's efficiency falls by at least 0.5 points from the figure of the last sign-off run. In run D, `tests/faults/flying_caps_halved.patch` (both flying capacitors drawn at half their area, layout rebuilt) took the model from 65.17% to 63.22%, and `tests/faults/reset_tail_wide.patch` (the power-on reset comparator's tail ten times too wide) to 64.06%. The second fault was run as a listed miss in run D, because on commit cf49597, before the model bench took the sign-off's ngspice settings, it moved the model by only 0.06 points. It gates since it was caught in run D.
 
 ## Logic bench
 The logic bench checks the controller's RTL inside the real-number model (`rtl/model/`, at its design values) and its reset behaviour in Icarus. `benches/logic.py` runs it for the sign-off as the command bench `logic`, at the typical corner only, because no corner bears on an RTL simulation. You can run it with `make test-logic`, which writes to `build/logic`, or with `signoff sim signoff/anchor_ratio.toml logic --corner tt`. `make test` leaves it out, because the sign-off runs it.
@@ -237,7 +207,43 @@ The input ramps between 3.5 V and 0.8 V at 18 mV/us and 3 mV/us, at loads of 20 
 
 `tests/logic/reset_tb.sv` runs 80 copies of `rtl/controller.sv` alone, with the clock taps delayed as in the model (20 ns and 25 ns). Each copy asserts its reset at its own point, first from power-up with every register unknown, then in four rounds at every half clock over 40 clocks after a release, each round at another offset within the half clock. Above and the code change while they run. One clock after each assertion the testbench counts the output bits that are not 0 or 1. The bench runs the same test on the gate netlist `build/controller/controller_gates.v` with the kit's functional models, and reports the sum of both counts as `reset_unknowns`.
 
-The bench gives `failures = 0` and `reset_unknowns = 0` (`python3 benches/logic.py` on the commit that added running_low to the controller). Before that change it counted 6 failed checks: b2 fell to -vin when a reset reloaded ratio 3/2 with the capacitors left by ratio 1 or 2 (`doc/failures/reset-into-three-halves.md`). The planted logic fault `tests/faults/s6_s7_gates_swapped.patch` swaps the phase A gates of S6 and S7 in ratio 3/2, and the bench then counts 132 failed checks.
+Run D gives `failures = 0` and `reset_unknowns = 0`. Before the controller took running_low (design review R8) the bench counted 6 failed checks: b2 fell to -vin when a reset reloaded ratio 3/2 with the capacitors left by ratio 1 or 2 (`doc/failures/reset-into-three-halves.md`). The planted logic fault `tests/faults/s6_s7_gates_swapped.patch` swaps the phase A gates of S6 and S7 in ratio 3/2, and the sign-off counts it caught in run D (130 failed checks).
+
+## Controller place and route
+The controller is also taken from its RTL to a routed block by the stock OpenROAD-flow-scripts flow for sky130hd ($FLOW_HOME). The flow reads `rtl/controller.sv` with SYNTHESIS defined, so the two kit flip-flops of the rings are kept, and it synthesises the RTL itself rather than using the Yosys netlist of `make controller`. `flow/config.mk` holds the configuration and `flow/controller.sdc` the constraints. On commit 900f85a the routed block was 53 um square and held 108 cells: 72 gates and flip-flops from synthesis, 27 port buffers, 7 clock tree buffers and 2 dummy clock loads.
+
+Every register has exactly one clock. The divided and gated clocks are created on the clock pins of their registers, so the ring bits stay plain data wherever they enable a gate, and OpenSTA checks each such enable as a clock gating check.
+
+| Clock | Created on | Waveform | Registers |
+|---|---|---|---|
+| clk | port clk | 500 ns | ring[0] to ring[3], skip, running_low, ratio |
+| ring0, ring1, ring2 | clock pins of slow[0], slow[1], slow[2] | clk divided by four, rising at the edges that move ring[0], ring[1], ring[2] | slow |
+| start_clock | clock pin of running | clk through the start gate | running |
+| next_clock | clock pins of next_ratio | clk through the next-ratio gate | next_ratio |
+
+| Port | Constraint |
+|---|---|
+| above | 0 ns to 200 ns after the rising clock |
+| code[3:0] | 0 ns to 200 ns after the falling clock, with the hold check one clock earlier, because next_ratio is not clocked at the strobe |
+| clk_dead, clk_order | 10 ns to 50 ns after both clock edges |
+| rst_n | not timed, because the power-on reset releases at any time |
+| every output | settled within 40 ns of the clock edge that changes it, against a dead time of 44.5 ns at ss_cold (run C) |
+
+Run the flow and print its figures with:
+
+```
+make flow
+```
+
+`flow/run.sh` runs the flow in build/flow/ from an empty folder, with the detailed router's seed fixed and NUM_CORES cores (all of them unless you set it). It then loads the routed design into OpenROAD once for each corner, with the parasitics that the flow extracted and a 5% derate (0.95 early, 1.05 late), and prints three figures, which the bench `flow` of `signoff/anchor_ratio.toml` judges:
+
+| Figure | Meaning | Limit | Result |
+|---|---|---|---|
+| route_violations | violations in the detailed router's report of the final route | 0 | 0 |
+| setup_slack_ns | worst setup slack with sky130_fd_sc_hd__ss_n40C_1v44 | at least 0 | 30.087 ns |
+| hold_slack_ns | worst hold slack with sky130_fd_sc_hd__ff_n40C_1v95 | at least 0 | 0.250 ns |
+
+The results come from run D, where the sign-off ran the flow on one core. On commit 900f85a, before the controller's last two changes, the worst setup path ran from slow[1] to sw[7] (30.005 ns) and the worst hold check was the clock gating check of ring[1] at the start gate (0.243 ns). The slow Liberty is the corner nearest the 1.45 V at which the power-on reset releases the controller, at -40 C. Of the two fast Liberty files that cover 1.91 V, ff_n40C_1v95 gave the smaller hold slack on commit 900f85a (ff_100C_1v95 gave 0.255 ns on the same routed block). The flow's `make lvs` is not used, because it fails as installed.
 
 ## Files
 
