@@ -15,8 +15,8 @@ IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
 KIT_VERILOG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/verilog")
 
-MODEL = ["rtl/model/converter_equations.sv", "rtl/model/control_model.sv", "rtl/model/anchor_ratio_model.sv"]
-CLOCK_DELAY = ["rtl/model/converter_equations.sv", "rtl/model/control_model.sv"]
+MODEL = model_fit.MODEL_SOURCES
+CLOCK_DELAY = model_fit.MODEL_SOURCES[:2]
 GATES = "build/controller/controller_gates.v"
 
 

@@ -280,9 +280,8 @@ def main():
 
     # Model runs
     model = os.path.join(settings["SIGNOFF_DIR"], "model_tb.vvp")
-    sources = [os.path.join(ROOT, path) for path in [
-        "rtl/model/converter_equations.sv", "rtl/model/control_model.sv", "rtl/model/anchor_ratio_model.sv",
-        "rtl/controller.sv", "benches/model_tb.sv"]]
+    sources = [os.path.join(ROOT, path)
+               for path in [*model_fit.MODEL_SOURCES, "rtl/controller.sv", "benches/model_tb.sv"]]
     iverilog = os.environ.get("IVERILOG", shutil.which("iverilog") or "iverilog")
     vvp = os.environ.get("VVP", shutil.which("vvp") or "vvp")
     subprocess.run([iverilog, "-g2012", "-I", settings["SIGNOFF_DIR"], "-o", model, *sources], check=True)

@@ -9,6 +9,9 @@ import budget
 
 RATIOS = ["2/3", "1", "3/2", "2", "3"]
 
+# model sources in compile order, from the project's root; the controller RTL follows them
+MODEL_SOURCES = ["rtl/model/converter_equations.sv", "rtl/model/control_model.sv", "rtl/model/anchor_ratio_model.sv"]
+
 # ladder segments from the bottom, each tap named by the segment that ends at it
 LADDER = ["tap3r", "tap3f", "tap2r", "tap2f", "tap1r", "tap1f", "tap0r", "tap0f", "top"]
 

@@ -12,8 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "python"))
 
 import model_fit  # noqa: E402
 
-SOURCES = ["rtl/model/converter_equations.sv", "rtl/model/control_model.sv", "rtl/model/anchor_ratio_model.sv",
-           "rtl/controller.sv", "benches/model_tb.sv"]
+SOURCES = [*model_fit.MODEL_SOURCES, "rtl/controller.sv", "benches/model_tb.sv"]
 
 
 def build(folder, values):
