@@ -356,4 +356,5 @@ Findings from the first whole-circuit runs, and one found since (R6).
        (``skip <= above | (~ratio[0] & ~skip)``), two more kit cells, 63
        in all (``doc/failures/double-pulse-two-thirds.md``).
      - Row ``ripple``: 30.7 mV at ss_cold and 44.4 mV at tt, 3.5 V and
-       20 uA (``signoff sim`` of the ripple deck on the change).
+       20 uA (``signoff sim`` of the ripple deck on the tree of commit 557235e);
+       run D meets the row at every corner.

@@ -41,7 +41,7 @@ The pins are those of the top subcircuit `anchor_ratio` in `spice/anchor_ratio.s
 | Output window | 1.69 V to 1.91 V |
 | Start-up from an empty output | 3.5 V input, 20 uA load |
 
-Start-up from 0 V meets its rows at 3.5 V input. At lower inputs the start switch's current falls steeply: at the typical corner and 20 uA the output reaches only 1.18 V after 150 us at 2.6 V input, and 0.32 V at 2.2 V (`signoff sim` of the startup testbench, commit 3ed367a, `doc/failures/startup-input.md`). Start the converter from an input near 3.5 V. A restart into a charged output (1.75 V, power-on reset acting at time zero) is covered at 0.8 V input by the rows `vout_low_input` and `vout_low_input_fast`.
+Start-up from 0 V meets its rows at 3.5 V input. At lower inputs the start switch's current falls steeply: at the typical corner and 20 uA the output reaches only 1.18 V after 150 us at 2.6 V input, and 0.32 V at 2.2 V (`signoff sim` of the startup testbench, 1.9 V on commit 3ed367a, 2.2 V and 2.6 V on commit 4054dd8, whose circuits are the same, `doc/failures/startup-input.md`). Start the converter from an input near 3.5 V. A restart into a charged output (1.75 V, power-on reset acting at time zero) is covered at 0.8 V input by the rows `vout_low_input` and `vout_low_input_fast`.
 
 ## Results
 Every row of the sign-off configuration `signoff/anchor_ratio.toml` is listed below with its limit, its figure at each corner where it runs, its status and the source of the figure. The first line names the sign-off run that the figures come from, and `make datasheet RUN="..."` writes this part again from a later run.

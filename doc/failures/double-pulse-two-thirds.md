@@ -7,7 +7,7 @@ With Gear integration (see `output-rides-high.md`), the ripple deck at 3.5 V and
 The comparator decides at the rising clock edge, the controller samples its output at the falling edge, and phase B runs in the low half that follows. At the next rising edge phase A closes again, and in ratio 2/3 phase A delivers charge to the output too: each capacitor is recharged between the input and the output. That charge, about two thirds of a 2/3 pulse, arrives after the comparator has already decided at the same edge. In a 24 us copy of the ripple deck at ss_cold that saves the divider's nodes (`signoff sim`, same tree as run G), the output was 1.8016 V at that decision, only 7.5 mV above the previous one, and the comparator, which trips near 1.79 V to 1.80 V at ss_cold, asked for a second transfer. Once the first pulse's phase A charge had arrived the output stood at 1.818 V. No other ratio delivers charge in phase A.
 
 ## Fix
-In ratio 2/3 the controller now skips the clock after a transfer (`skip <= above | (~ratio[0] & ~skip)`), so the comparator decides again only once the resting phase A's charge has arrived. Yosys maps it into two more kit cells, 63 with the reset fix (`reset-into-three-halves.md`), against the plan's 60. At half the transfer rate the slow-switching estimate put the output near 1.78 V at the bottom of ratio 2/3's range at 20 uA. Runs of single decks with `signoff sim` on the change:
+In ratio 2/3 the controller now skips the clock after a transfer (`skip <= above | (~ratio[0] & ~skip)`), so the comparator decides again only once the resting phase A's charge has arrived. Yosys maps it into two more kit cells, 63 with the reset fix (`reset-into-three-halves.md`), against the plan's 60. At half the transfer rate the slow-switching estimate put the output near 1.78 V at the bottom of ratio 2/3's range at 20 uA. Runs of single decks with `signoff sim` on the tree of commit 557235e:
 
 | Deck | Corner | Before (run C) | After |
 |---|---|---|---|

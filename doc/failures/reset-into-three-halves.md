@@ -17,6 +17,6 @@ Phase A of ratios 1 and 2 leaves each capacitor at vin with its bottom plate on 
 The note `ratio-walk.md` lists this hazard for an input that crosses a threshold during the reset. The cases above need no such crossing.
 
 ## Fix
-The controller's go and hold terms, which pick the order of 3/2's phase A and start phase B, take running as it stood at the last falling clock (running_low, one flip-flop). The first start's phase A therefore follows no transfer in the controller's view too, and closes S1 and S7 first, the order used after a ratio change. With both capacitors at vin this puts t2 at vin and b1 at 0 V before S6 joins them. The controller has 61 kit cells with it, one over the plan's 60. `make test-rtl` and `make test-gates` pass (24047 and 23829 checks), and the logic bench gives `failures = 0` and `reset_unknowns = 0` (commit of this change, `python3 benches/logic.py`).
+The controller's go and hold terms, which pick the order of 3/2's phase A and start phase B, take running as it stood at the last falling clock (running_low, one flip-flop). The first start's phase A therefore follows no transfer in the controller's view too, and closes S1 and S7 first, the order used after a ratio change. With both capacitors at vin this puts t2 at vin and b1 at 0 V before S6 joins them. The controller has 61 kit cells with it, one over the plan's 60. `make test-rtl` and `make test-gates` pass (24047 and 23829 checks), and the logic bench gives `failures = 0` and `reset_unknowns = 0` (`python3 benches/logic.py` on commit 1ad0922, and again in run D).
 
 Not covered: a reset in phase B of ratio 3/2 leaves each capacitor at vout - vin, and a restart into 3/2 then closes S1 and S7 first and puts t2 at vout - vin, -0.41 V at the top of the ratio's range (2.21 V). A flag that survives reset would be needed to tell the two charges apart. Phase A of ratio 1, which closes the top plates first and draws only from the input, is safe from either charge, so a resting phase A of ratio 1 while the walk after reset passes it would cover this case too. It has not been tried.

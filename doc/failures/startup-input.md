@@ -1,7 +1,7 @@
 # Start-up from an empty output below 3.5 V
 
 ## What was seen
-The startup deck (output and every inner node from 0 V, 20 uA load, 150 us) settles at 3.5 V input in 43 us to 51 us at every corner (run C). Run at lower inputs at tt with `signoff sim signoff/anchor_ratio.toml startup --corner tt --at vin=...` (commit 3ed367a), it does not settle within 150 us:
+The startup deck (output and every inner node from 0 V, 20 uA load, 150 us) settles at 3.5 V input in 43 us to 51 us at every corner (run C). Run at lower inputs at tt with `signoff sim signoff/anchor_ratio.toml startup --corner tt --at vin=...` (1.9 V on commit 3ed367a, 2.2 V and 2.6 V on commit 4054dd8, whose circuits are the same), it does not settle within 150 us:
 
 | Input | Output at 150 us |
 |---|---|
