@@ -112,16 +112,41 @@ Xcontroller vout 0 clk_buffered clk_dead clk_order rst_n above code0 code1 code2
 
 * Trapezoidal integration, because the figures are mean currents.
 .options method=trap
-.save i(vin) i(vout) i(vmax) v(clk_buffered) v(clk_dead) v(clk_order) v(rst_n)
+.save i(vin) i(vout) i(vmax) v(rst_n)
 .tran 1n {stop} 0 10n uic
 
 .meas tran released when v(rst_n)={half} rise=1
 .meas tran current_in avg i(vin) from={window_start} to={stop}
 .meas tran current_out avg i(vout) from={window_start} to={stop}
 .meas tran current_vmax avg i(vmax) from={window_start} to={stop}
-.meas tran buffered_at when v(clk_buffered)={half} rise=20
-.meas tran dead_at when v(clk_dead)={half} rise=20
-.meas tran order_at when v(clk_order)={half} rise=20
+.end
+"""
+
+TAP_DECK = """* Model fit: clock taps with the controller as their load
+.include {header}
+.include {netlist}
+.param vdd={vdd}
+Vout vout 0 {vout}
+.include {clock}
+Xdelay vout 0 clk clk_buffered clk_dead clk_order clock_delay
+
+* controller held in reset, so that only its clock inputs load the taps
+Vreset rst_n 0 0
+Vabove above 0 0
+Vcode code 0 0
+Xcontroller vout 0 clk_buffered clk_dead clk_order rst_n above code code code code
++ sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sel_vin sel_vout gate_ladder clk_range
++ tap_rising0 tap_rising1 tap_rising2 tap_rising3 controller
+
+* A 50 ps step limit, because the order tap follows the dead tap by a few
+* nanoseconds, which steps of up to 10 ns can place in one step.
+.options method=trap
+.save v(clk_buffered) v(clk_dead) v(clk_order)
+.tran 50p {stop} 0 50p uic
+
+* the first rising edge of each tap after the falling clock before the last rising clock
+.meas tran dead trig v(clk_buffered) val={half} td={after} rise=1 targ v(clk_dead) val={half} td={after} rise=1
+.meas tran order trig v(clk_dead) val={half} td={after} rise=1 targ v(clk_order) val={half} td={after} rise=1
 .end
 """
 
@@ -209,14 +234,22 @@ def control_run(settings, vin):
         current_in += current_vmax
     else:
         current_out += current_vmax
-    # Take each tap's delay within one clock, because a tap can count one
-    # rising edge more than the clock it follows from the start of the run.
-    buffered_at, dead_at, order_at = (measure(text, name, folder) for name in ("buffered_at", "dead_at", "order_at"))
-    dead = (dead_at - buffered_at) % PERIOD
-    order = (order_at - dead_at) % PERIOD
+    return vin, current_in, current_out
+
+
+def tap_run(settings):
+    vdd = float(settings["SIGNOFF_VDD"])
+    folder = os.path.join(settings["SIGNOFF_DIR"], "taps")
+    clocks = 2
+    deck = TAP_DECK.format(
+        header=settings["SIGNOFF_HEADER"], netlist=settings["SIGNOFF_NETLIST"],
+        clock=os.path.join(ROOT, "benches", "clock.inc"), vdd=vdd, vout=CONTROL_OUTPUT,
+        stop=clocks * PERIOD + PERIOD / 4, after=(clocks - 0.25) * PERIOD, half=CONTROL_OUTPUT / 2)
+    text = simulate(folder, deck)
+    dead, order = measure(text, "dead", folder), measure(text, "order", folder)
     if not (0 < dead < PERIOD / 4 and 0 < order < PERIOD / 4):
-        fail(f"clock taps at {dead * 1e9:.1f} ns and {order * 1e9:.1f} ns, outside a quarter clock")
-    return vin, current_in, current_out, dead, order
+        fail(f"clock taps at {dead * 1e9:.2f} ns and {order * 1e9:.2f} ns, outside a quarter clock")
+    return dead, order
 
 
 def main():
@@ -233,6 +266,7 @@ def main():
     figures = budget.Figures()
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs["taps"] = pool.submit(tap_run, settings)
         for vin in CONTROL_INPUTS:
             jobs[("control", vin)] = pool.submit(control_run, settings, vin)
         for ratio in model_fit.RATIOS:
@@ -258,7 +292,7 @@ def main():
               f"{fitted[2] * 1e12:.3f} pC from vin a pulse")
     control = [results[("control", vin)] for vin in CONTROL_INPUTS]
     at_zero, slope = model_fit.fit_control([(vin, current_in) for vin, current_in, *_ in control])
-    control_out = sum(current_out for _, _, current_out, _, _ in control) / len(control)
+    control_out = sum(current_out for _, _, current_out in control) / len(control)
     rising, falling = model_fit.ladder_thresholds(netlist, figures.trip_level / 3)
     values.update({
         "KC": kc,
@@ -270,11 +304,12 @@ def main():
         "CONTROL_IN_SLOPE": slope,
         "THRESHOLD_RISING": rising,
         "THRESHOLD_FALLING": falling,
-        "DEAD_NS": control[0][3] * 1e9,
-        "ORDER_NS": control[0][4] * 1e9,
+        "DEAD_NS": results["taps"][0] * 1e9,
+        "ORDER_NS": results["taps"][1] * 1e9,
     })
     print(f"bottom plate ratio {plate_ratio:.4f}, control {control_out * 1e6:.3f} uA from vout, "
-          f"{at_zero * 1e6:.3f} uA + {slope * 1e6:.3f} uA/V from vin")
+          f"{at_zero * 1e6:.3f} uA + {slope * 1e6:.3f} uA/V from vin, clock taps {values['DEAD_NS']:.2f} ns "
+          f"and {values['ORDER_NS']:.2f} ns")
     parameters = os.path.join(settings["SIGNOFF_DIR"], "model_parameters.svh")
     model_fit.write_parameters(parameters, values)
 

@@ -181,7 +181,7 @@ The model testbench `benches/model_tb.sv` runs two cases. The efficiency point h
 | Agreement at tt (goal: at most 3 points) | 2.07 points | | |
 | Run time over the linear regulator's (stretch row: at least 1.25) | 1.277 | 1.313 | none in run D (1.236 after it) |
 
-All figures come from run D. The model bench at ff_hot printed its efficiency and then ran out of its 20 minutes in the discharge, because it had started with every core busy, so the sign-off has no run-time figure there. Its discharge was slow because the bench read the ordering step at ff_hot as -498 ns, counting one more rising edge of one tap than of the other, and the model's clock taps then ran with a negative delay. The bench now takes each tap's delay within one clock and its time-out is 45 minutes; on commit eb867df, `signoff sim signoff/anchor_ratio.toml model --corner ff_hot` gives an ordering step of 1.64 ns, 63.12% and a run-time ratio of 1.236, and at tt the same 65.17% and 1.277 as run D. The largest loss of the model at 1.6 V is the control current, 2.1 uA from vout at tt in run D's control run, which the converter pays at 1.5 times the input.
+All figures come from run D. The model bench at ff_hot printed its efficiency and then ran out of its 20 minutes in the discharge, because it had started with every core busy, so the sign-off has no run-time figure there. Its discharge was slow because the bench read the ordering step at ff_hot as -498 ns, counting one more rising edge of one tap than of the other, and the model's clock taps then ran with a negative delay. The bench's time-out is now 45 minutes, and it reads the tap delays from a short run of the delay line with a 50 ps step limit (doc/failures/model-clock-taps.md); on commit eb867df, whose bench took each tap's delay within one clock, `signoff sim signoff/anchor_ratio.toml model --corner ff_hot` gave an ordering step of 1.64 ns, 63.12% and a run-time ratio of 1.236, and at tt the same 65.17% and 1.277 as run D. The largest loss of the model at 1.6 V is the control current, 2.1 uA from vout at tt in run D's control run, which the converter pays at 1.5 times the input.
 
 The known-answer test `tests/test_model.py` sets an ideal stage (Kc of the slow-switching limit, no drive, no bottom plate and no control current) and checks that the model's efficiency is vout / (M vin) in each of the five ratios. It also checks the threshold and stage fits on small cases.
 
