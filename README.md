@@ -58,7 +58,7 @@ The eleven switches sit in one row at the bottom, after the vmax selector and it
 | bootstrap top to the p-well, switch S1, beside the MIM | 35.4 fF | 23 fF |
 
 ## Results
-The analog figures below simulate the power stage extracted from its layout (capacitance only) and every other block from its schematic. All of them come from run D, the `.ci/run` of commit 446c672 on a clean clone with an empty HOME (`signoff run` of both configurations, eight runs at a time on eight cores), which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn stage. Rows that are not met are listed with their reasons in `signoff/pending`. `doc/datasheet.md` gives every row of the configuration at each corner, with its status and the source of each figure, generated from the same run.
+The analog figures below simulate the power stage extracted from its layout (capacitance only) and every other block from its schematic. All of them come from run E, the `.ci/run` of commit 02735ed on a clean clone with an empty HOME (`signoff run` of both configurations, eight runs at a time on eight cores), which ended SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn stage. Run E gave the same figures as run D, the `.ci/run` of commit 446c672, except the CPU time a clock and the model's figures at ff_hot, where only the model bench changed between the two. Rows that are not met are listed with their reasons in `signoff/pending`. `doc/datasheet.md` gives every row of the configuration at each corner, with its status and the source of each figure, generated from the same run.
 
 | Row | Limit | Typical | Slow, cold | Fast, hot |
 |---|---|---|---|---|
@@ -90,10 +90,10 @@ The analog figures below simulate the power stage extracted from its layout (cap
 | Logic bench: failed checks, unknown outputs after reset (RTL) | 0, 0 | 0, 0 | | |
 | Controller routed: violations, setup slack, hold slack (routed) | 0, at least 0 ns | 0, 30.09 ns, 0.250 ns | | |
 
-The stage bench's ten cases put each ratio at both ends of its range and change the ratio once. The charge of one pulse at the top of each ratio is 118 pC (2/3), 123 pC (1), 149 pC (3/2) and 130 pC (2) at the typical corner and up to 155 pC at ss_cold in run C, over the plan's 115 pC (`doc/failures/pulse-charge.md`). In ratio 2/3 the controller skips the clock after each transfer, because the comparator decides before the charge of the resting phase A arrives. Before this change it sometimes asked for a second pulse at once, which took the ripple at ss_cold to 54.8 mV in run C (`doc/failures/double-pulse-two-thirds.md`). The new controller also moved the figures that run its kit cells at transistor level: the typical efficiency rose from 65.9% to 67.2% and the quiescent current fell from 3.04 uA to 2.01 uA between run C and run D.
+The stage bench's ten cases put each ratio at both ends of its range and change the ratio once. The charge of one pulse at the top of each ratio is 118 pC (2/3), 123 pC (1), 149 pC (3/2) and 130 pC (2) at the typical corner and up to 155 pC at ss_cold in run C, over the plan's 115 pC (`doc/failures/pulse-charge.md`). In ratio 2/3 the controller skips the clock after each transfer, because the comparator decides before the charge of the resting phase A arrives. Before this change it sometimes asked for a second pulse at once, which took the ripple at ss_cold to 54.8 mV in run C (`doc/failures/double-pulse-two-thirds.md`). The new controller also moved the figures that run its kit cells at transistor level: the typical efficiency rose from 65.9% to 67.2% and the quiescent current fell from 3.04 uA to 2.01 uA between run C and run D (the same in run E).
 
 ### Sign-off status
-Run D ended SIGNOFF OPEN for the converter, which is not signed off. Every check passed except the planted faults, where S7 closing 5 ns late leaves the lowest node at -0.284 V against -0.3 V and is not caught (the same fault at 20 ns is). That is the only item of `signoff/pending` that the sign-off counts. The project's own rows there are the model fault, for which `make model-fault` stands in because the sign-off takes no fault aimed at a model figure, the start-up input, the pulse charge, the reset release during a fast start-up at ss_cold, and the model's run-time figure at ff_hot, which timed out in run D.
+Run E ended SIGNOFF OPEN for the converter, which is not signed off. Every check passed except the planted faults, where S7 closing 5 ns late leaves the lowest node at -0.284 V against -0.3 V and is not caught (the same fault at 20 ns is). That is the only item of `signoff/pending` that the sign-off counts. The project's own rows there are the model fault, for which `make model-fault` stands in because the sign-off takes no fault aimed at a model figure, the start-up input, the pulse charge, the reset release during a fast start-up at ss_cold, and the model's run time at ff_hot, 1.236 times the linear regulator's against the stretch row's 1.25 in run E.
 
 ### Integration method
 The whole-circuit decks use Gear integration. With the trapezoidal rule the regulation divider's top plate rang from one time point to the next, and the sampled output differed from the real one by -50 mV to +35 mV from clock to clock, so the output rode 40 mV to 60 mV above its trip level (`doc/failures/output-rides-high.md`). The efficiency, quiescent and stage decks keep the trapezoidal rule, because they average branch currents, and the trapezoidal rule integrates a capacitor's current to exactly its charge. With Gear the stage deck's mean substrate current read up to 148 nA, and the typical efficiency 64.2%, in run G, a whole `signoff run signoff/anchor_ratio.toml` on the extracted stage with Gear in every deck (the tree of commit 72cf0d6 with Gear set in the configuration). Run C gives 26.3 nA and 65.9% with the trapezoidal rule in those decks.
@@ -101,9 +101,9 @@ The whole-circuit decks use Gear integration. With the trapezoidal rule the regu
 The efficiency figure counts the energy that the 4.7 nF output capacitor gains between the first and the last pulse edge of the window, because the 40 us deck does not settle. With it the typical figure agreed within 0.7 points between the deck's 10 ns step limit and 2.5 ns (68.3% and 67.6%, scratch copies of the efficiency deck on the schematic netlists of commit fd4bce7).
 
 ### Simulation cost
-In run D the whole circuit took 3.8 s of CPU a clock with the controller as logic in the reset_change_logic deck, against the plan's 2 s, and 14.7 s with the kit cells at transistor level, on a machine with every core busy. Each ramp run took 1190 s to 1278 s of analysis time, the quiescent run 2476 s, and each 300 us ripple run at 1 uA 2221 s to 2461 s. In run C, on the old controller, the same figures were 2.34 s and 9.0 s a clock, 846 s to 975 s for a ramp run and 1719 s for the quiescent run.
+In run E the whole circuit took 2.48 s of CPU a clock with the controller as logic in the reset_change_logic deck, against the plan's 2 s, and 8.38 s with the kit cells at transistor level. Each ramp run took 1193 s to 1336 s of analysis time, the quiescent run 1786 s, and each 300 us ripple run at 1 uA 1871 s to 1917 s. In run D, on the same circuits with every core of the machine busy, the cost figures were 3.8 s and 14.7 s a clock, 1190 s to 1278 s for a ramp run, 2476 s for the quiescent run and 2221 s to 2461 s for a ripple run at 1 uA, so these figures follow the machine's load. In run C, on the old controller, the same figures were 2.34 s and 9.0 s a clock, 846 s to 975 s for a ramp run and 1719 s for the quiescent run.
 
-Run D took 94 minutes in all, over the 60 minutes that CI aims at and inside the plan's 100. The sign-off starts the runs in the order of the locked rows, so the quiescent run, the longest, started 30 to 40 minutes in, and the planted faults and `make model-fault` follow the converter's rows.
+Run E took 75 minutes in all and run D 94 minutes, over the 60 minutes that CI aims at and inside the plan's 100. The sign-off starts the runs in the order of the locked rows, so the quiescent run, the longest, started 30 to 40 minutes in, and the planted faults and `make model-fault` follow the converter's rows.
 
 ## Running it
 You need the tools of the machine image on the PATH: ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, OpenROAD (with the flow under $FLOW_HOME) and `signoff`, the project's sign-off tool, with the SKY130 kit under $PDK_ROOT, and a Python with the klayout module ($PYTHON_EXE, or python3). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
@@ -176,16 +176,16 @@ The model testbench `benches/model_tb.sv` runs two cases. The efficiency point h
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Model efficiency at 1.6 V, 20 uA | 65.17% | 66.78% | 63.26% |
+| Model efficiency at 1.6 V, 20 uA | 65.17% | 66.78% | 63.12% |
 | Transistor efficiency at 1.6 V, 20 uA | 67.24% | 69.89% | 63.59% |
 | Agreement at tt (goal: at most 3 points) | 2.07 points | | |
-| Run time over the linear regulator's (stretch row: at least 1.25) | 1.277 | 1.313 | none in run D (1.236 after it) |
+| Run time over the linear regulator's (stretch row: at least 1.25) | 1.277 | 1.313 | 1.236 |
 
-All figures come from run D. The model bench at ff_hot printed its efficiency and then ran out of its 20 minutes in the discharge, because it had started with every core busy, so the sign-off has no run-time figure there. Its discharge was slow because the bench read the ordering step at ff_hot as -498 ns, counting one more rising edge of one tap than of the other, and the model's clock taps then ran with a negative delay. The bench's time-out is now 45 minutes, and it reads the tap delays from a short run of the delay line with a 50 ps step limit (doc/failures/model-clock-taps.md); on commit eb867df, whose bench took each tap's delay within one clock, `signoff sim signoff/anchor_ratio.toml model --corner ff_hot` gave an ordering step of 1.64 ns, 63.12% and a run-time ratio of 1.236, and at tt the same 65.17% and 1.277 as run D. The largest loss of the model at 1.6 V is the control current, 2.1 uA from vout at tt in run D's control run, which the converter pays at 1.5 times the input.
+All figures come from run E. The bench reads the clock tap delays from a short run of the delay line with a 50 ps step limit: 22.57 ns and 4.61 ns at tt, 35.80 ns and 6.36 ns at ss_cold, 14.48 ns and 3.25 ns at ff_hot in run E. In run D it took them from the 20th rising edge of each tap in the control run, read the ordering step at ff_hot as -498 ns, and the model's discharge there ran out of the bench's 20 minutes, so run D has no run-time figure at ff_hot (doc/failures/model-clock-taps.md); the time-out is now 45 minutes. The largest loss of the model at 1.6 V is the control current, 2.1 uA from vout at tt in run E's control run, which the converter pays at 1.5 times the input.
 
 The known-answer test `tests/test_model.py` sets an ideal stage (Kc of the slow-switching limit, no drive, no bottom plate and no control current) and checks that the model's efficiency is vout / (M vin) in each of the five ratios. It also checks the threshold and stage fits on small cases.
 
-The sign-off takes no goal and no stretch row as the target of a planted fault, and both model rows are stretch rows, so no [[fault]] entry can aim at the model. `make model-fault` stands in for one and runs in CI after the sign-off. It plants each of two faults in a copy of the project, runs the model bench there at tt, and fails unless the model's efficiency falls by at least 0.5 points from the figure of the last sign-off run. In run D, `tests/faults/flying_caps_halved.patch` (both flying capacitors drawn at half their area, layout rebuilt) took the model from 65.17% to 63.22%, and `tests/faults/reset_tail_wide.patch` (the power-on reset comparator's tail ten times too wide) to 64.06%. The second fault was run as a listed miss in run D, because on commit cf49597, before the model bench took the sign-off's ngspice settings, it moved the model by only 0.06 points. It gates since it was caught in run D.
+The sign-off takes no goal and no stretch row as the target of a planted fault, and both model rows are stretch rows, so no [[fault]] entry can aim at the model. `make model-fault` stands in for one and runs in CI after the sign-off. It plants each of two faults in a copy of the project, runs the model bench there at tt, and fails unless the model's efficiency falls by at least 0.5 points from the figure of the last sign-off run. In run D and again in run E, `tests/faults/flying_caps_halved.patch` (both flying capacitors drawn at half their area, layout rebuilt) took the model from 65.17% to 63.22%, and `tests/faults/reset_tail_wide.patch` (the power-on reset comparator's tail ten times too wide) to 64.06%. The second fault was run as a listed miss in run D, because on commit cf49597, before the model bench took the sign-off's ngspice settings, it moved the model by only 0.06 points. It gates since it was caught in run D.
 
 ## Logic bench
 The logic bench checks the controller's RTL inside the real-number model (`rtl/model/`, at its design values) and its reset behaviour in Icarus. `benches/logic.py` runs it for the sign-off as the command bench `logic`, at the typical corner only, because no corner bears on an RTL simulation. You can run it with `make test-logic`, which writes to `build/logic`, or with `signoff sim signoff/anchor_ratio.toml logic --corner tt`. `make test` leaves it out, because the sign-off runs it.
@@ -207,7 +207,7 @@ The input ramps between 3.5 V and 0.8 V at 18 mV/us and 3 mV/us, at loads of 20 
 
 `tests/logic/reset_tb.sv` runs 80 copies of `rtl/controller.sv` alone, with the clock taps delayed as in the model (20 ns and 25 ns). Each copy asserts its reset at its own point, first from power-up with every register unknown, then in four rounds at every half clock over 40 clocks after a release, each round at another offset within the half clock. Above and the code change while they run. One clock after each assertion the testbench counts the output bits that are not 0 or 1. The bench runs the same test on the gate netlist `build/controller/controller_gates.v` with the kit's functional models, and reports the sum of both counts as `reset_unknowns`.
 
-Run D gives `failures = 0` and `reset_unknowns = 0`. Before the controller took running_low (design review R8) the bench counted 6 failed checks: b2 fell to -vin when a reset reloaded ratio 3/2 with the capacitors left by ratio 1 or 2 (`doc/failures/reset-into-three-halves.md`). The planted logic fault `tests/faults/s6_s7_gates_swapped.patch` swaps the phase A gates of S6 and S7 in ratio 3/2, and the sign-off counts it caught in run D (130 failed checks).
+Runs D and E give `failures = 0` and `reset_unknowns = 0`. Before the controller took running_low (design review R8) the bench counted 6 failed checks: b2 fell to -vin when a reset reloaded ratio 3/2 with the capacitors left by ratio 1 or 2 (`doc/failures/reset-into-three-halves.md`). The planted logic fault `tests/faults/s6_s7_gates_swapped.patch` swaps the phase A gates of S6 and S7 in ratio 3/2, and the sign-off counts it caught in runs D and E (130 failed checks).
 
 ## Controller place and route
 The controller is also taken from its RTL to a routed block by the stock OpenROAD-flow-scripts flow for sky130hd ($FLOW_HOME). The flow reads `rtl/controller.sv` with SYNTHESIS defined, so the two kit flip-flops of the rings are kept, and it synthesises the RTL itself rather than using the Yosys netlist of `make controller`. `flow/config.mk` holds the configuration and `flow/controller.sdc` the constraints. On commit 900f85a the routed block was 53 um square and held 108 cells: 72 gates and flip-flops from synthesis, 27 port buffers, 7 clock tree buffers and 2 dummy clock loads.
@@ -243,7 +243,7 @@ make flow
 | setup_slack_ns | worst setup slack with sky130_fd_sc_hd__ss_n40C_1v44 | at least 0 | 30.087 ns |
 | hold_slack_ns | worst hold slack with sky130_fd_sc_hd__ff_n40C_1v95 | at least 0 | 0.250 ns |
 
-The results come from run D, where the sign-off ran the flow on one core. On commit 900f85a, before the controller's last two changes, the worst setup path ran from slow[1] to sw[7] (30.005 ns) and the worst hold check was the clock gating check of ring[1] at the start gate (0.243 ns). The slow Liberty is the corner nearest the 1.45 V at which the power-on reset releases the controller, at -40 C. Of the two fast Liberty files that cover 1.91 V, ff_n40C_1v95 gave the smaller hold slack on commit 900f85a (ff_100C_1v95 gave 0.255 ns on the same routed block). The flow's `make lvs` is not used, because it fails as installed.
+The results come from run E, the same as run D's, where the sign-off ran the flow on one core. On commit 900f85a, before the controller's last two changes, the worst setup path ran from slow[1] to sw[7] (30.005 ns) and the worst hold check was the clock gating check of ring[1] at the start gate (0.243 ns). The slow Liberty is the corner nearest the 1.45 V at which the power-on reset releases the controller, at -40 C. Of the two fast Liberty files that cover 1.91 V, ff_n40C_1v95 gave the smaller hold slack on commit 900f85a (ff_100C_1v95 gave 0.255 ns on the same routed block). The flow's `make lvs` is not used, because it fails as installed.
 
 ## Files
 
